@@ -1,0 +1,1 @@
+"""Netlist, measurement and ngspice helpers for the lerbti benches."""

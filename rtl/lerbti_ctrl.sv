@@ -1,0 +1,235 @@
+// lerbti_ctrl: digital controller of the lerbti NBTI wear sensor.
+//
+// Two clock domains:
+//   clk      1 MHz reference: sequencing, stress control, trim and results.
+//   ring_clk squared ring output (1 to 15 MHz), asynchronous to clk: counts
+//            ring edges while the synchronised gate is high.
+//
+// Crossings:
+//   gate      clk -> ring_clk through two flops (gate_s1, gate_sync).
+//   gate_sync ring_clk -> clk through two flops (ack_s1, ack).
+//   ring_cnt, ring_ovf ring_clk -> clk as a bus sampled only after ack has
+//             fallen; gate_sync has then been low for at least one clk period
+//             and the counter no longer changes, so these paths are false
+//             paths for timing.
+//
+// A read: stress falls at the clk edge that samples start; the settle lasts
+// 2^settle clk cycles with ring_en high in its last 8; the gate is high for
+// exactly 2^gate clk cycles; after the gate the controller waits for ack to
+// fall (at most 16 cycles), takes count and overflow, raises done, and one
+// cycle later drops ring_en and lets stress follow stress_en again.
+//
+// A stopped ring (trim code 0) never raises ack during the gate, or leaves it
+// stuck high after the gate: both end the read with count 0 and overflow 0,
+// so a read never returns an earlier read's count.
+//
+// Reset: rst_n clears every flop of both domains asynchronously. ring_en is
+// low during reset, so the ring is stopped when the ring-domain flops leave
+// reset.
+
+`timescale 1ns / 1ps
+
+module lerbti_ctrl (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        ring_clk,
+  input  logic        stress_en,
+  input  logic        start,
+  input  logic [3:0]  gate_log2,
+  input  logic [3:0]  settle_log2,
+  // The calibration search is not built yet: calibrate is accepted and ignored.
+  input  logic        calibrate,
+  input  logic        trim_load,
+  input  logic [5:0]  trim_in,
+  input  logic [15:0] cal_in,
+  output logic        stress,
+  output logic        ring_en,
+  output logic [5:0]  trim,
+  output logic [15:0] count,
+  output logic        done,
+  output logic        overflow,
+  output logic [15:0] cal_count,
+  output logic        frozen
+);
+
+  localparam logic [5:0]  TRIM_RESET   = 6'd32;  // mid-scale
+  localparam logic [14:0] RING_EN_LEAD = 15'd8;  // ring_en leads the gate by 8 cycles
+  localparam logic [14:0] ACK_WAIT     = 15'd15; // ack must fall within 16 cycles
+
+  typedef enum logic [1:0] {
+    S_IDLE,
+    S_SETTLE,
+    S_GATE,
+    S_CLOSE
+  } state_t;
+
+  // ---------------------------------------------------------------- clk domain
+  state_t      state;
+  logic [14:0] timer;      // down-counter of the settle, the gate and the ack wait
+  logic [3:0]  gate_n;     // gate exponent held for the running read
+  logic        gate;       // clk-domain gate
+  logic        armed;      // start has been low since the last read began
+  logic        ack_s1;
+  logic        ack;
+  logic        ack_d;
+  logic        ack_rose;   // ack rose during the gate
+
+  // ---------------------------------------------------------------- ring domain
+  logic        gate_s1;
+  logic        gate_sync;
+  logic        gate_sync_d;
+  logic [15:0] ring_cnt;
+  logic        ring_ovf;
+
+  // Clamped exponents: gate 4..12, settle 8..15 (0 gives the default 2^8).
+  logic [3:0] gate_n_in;
+  logic [3:0] settle_n_in;
+  logic       ack_rise;
+
+  assign gate_n_in   = (gate_log2 < 4'd4)    ? 4'd4 :
+                       (gate_log2 > 4'd12)   ? 4'd12 : gate_log2;
+  assign settle_n_in = (settle_log2 < 4'd8)  ? 4'd8 : settle_log2;
+  assign ack_rise    = ack & ~ack_d;
+
+  // 2^n - 1 cycles as a timer load value, for n from 0 to 15.
+  function automatic logic [14:0] span(input logic [3:0] n);
+    logic [15:0] one_hot;
+    one_hot = 16'd1 << n;
+    span    = 15'(one_hot - 16'd1);
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state     <= S_IDLE;
+      timer     <= '0;
+      gate_n    <= 4'd4;
+      gate      <= 1'b0;
+      armed     <= 1'b1;
+      ack_s1    <= 1'b0;
+      ack       <= 1'b0;
+      ack_d     <= 1'b0;
+      ack_rose  <= 1'b0;
+      stress    <= 1'b0;
+      ring_en   <= 1'b0;
+      trim      <= TRIM_RESET;
+      count     <= '0;
+      done      <= 1'b0;
+      overflow  <= 1'b0;
+      cal_count <= '0;
+      frozen    <= 1'b0;
+    end else begin
+      ack_s1 <= gate_sync;
+      ack    <= ack_s1;
+      ack_d  <= ack;
+
+      if (!start) begin
+        armed <= 1'b1;
+      end
+
+      case (state)
+        S_IDLE: begin
+          stress  <= stress_en;
+          ring_en <= 1'b0;
+          if (trim_load) begin
+            trim      <= trim_in;
+            cal_count <= cal_in;
+            frozen    <= 1'b1;
+          end
+          if (start && armed) begin
+            state    <= S_SETTLE;
+            stress   <= 1'b0;
+            done     <= 1'b0;
+            armed    <= 1'b0;
+            ack_rose <= 1'b0;
+            gate_n   <= gate_n_in;
+            timer    <= span(settle_n_in);
+          end
+        end
+
+        S_SETTLE: begin
+          if (timer == RING_EN_LEAD) begin
+            ring_en <= 1'b1;
+          end
+          if (timer == '0) begin
+            state <= S_GATE;
+            gate  <= 1'b1;
+            timer <= span(gate_n);
+          end else begin
+            timer <= timer - 15'd1;
+          end
+        end
+
+        S_GATE: begin
+          if (ack_rise) begin
+            ack_rose <= 1'b1;
+          end
+          if (timer == '0) begin
+            gate <= 1'b0;
+            if (ack_rose || ack_rise) begin
+              state <= S_CLOSE;
+              timer <= ACK_WAIT;
+            end else begin
+              // The ring never answered the gate: report an empty read.
+              state    <= S_IDLE;
+              count    <= '0;
+              overflow <= 1'b0;
+              done     <= 1'b1;
+            end
+          end else begin
+            timer <= timer - 15'd1;
+          end
+        end
+
+        S_CLOSE: begin
+          if (!ack) begin
+            state    <= S_IDLE;
+            count    <= ring_cnt;
+            overflow <= ring_ovf;
+            done     <= 1'b1;
+          end else if (timer == '0) begin
+            // ack stayed high: the ring stopped inside the gate.
+            state    <= S_IDLE;
+            count    <= '0;
+            overflow <= 1'b0;
+            done     <= 1'b1;
+          end else begin
+            timer <= timer - 15'd1;
+          end
+        end
+
+        default: begin
+          state <= S_IDLE;
+        end
+      endcase
+    end
+  end
+
+  // ---------------------------------------------------------------- ring domain
+  // The counter restarts at 1 on the first ring edge that sees gate_sync high
+  // and counts every ring edge that sees gate_sync high; it saturates at 65535
+  // and sets ring_ovf on the next edge instead of wrapping.
+  always_ff @(posedge ring_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      gate_s1     <= 1'b0;
+      gate_sync   <= 1'b0;
+      gate_sync_d <= 1'b0;
+      ring_cnt    <= '0;
+      ring_ovf    <= 1'b0;
+    end else begin
+      gate_s1     <= gate;
+      gate_sync   <= gate_s1;
+      gate_sync_d <= gate_sync;
+      if (gate_sync && !gate_sync_d) begin
+        ring_cnt <= 16'd1;
+        ring_ovf <= 1'b0;
+      end else if (gate_sync) begin
+        if (ring_cnt == 16'hFFFF) begin
+          ring_ovf <= 1'b1;
+        end else begin
+          ring_cnt <= ring_cnt + 16'd1;
+        end
+      end
+    end
+  end
+
+endmodule
