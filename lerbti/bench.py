@@ -19,6 +19,7 @@ RING_DIODE = "@m.xcore.xring.xmnb.msky130_fd_pr__nfet_01v8[id]"
 TARGET_HZ = 40000 / 4096e-6  # 40,000 counts in a 4096-cycle gate of 1 MHz
 PROBE_CODES = (16, 28, 44)
 SLOPE_STEP_MV = 6.0
+STEP = "0.5n"
 
 
 @dataclass
@@ -62,7 +63,7 @@ def code_levels(code, volts):
 
 # DECK PIECES
 
-def fixture(corner, code, ring_en, stress="0", ripple=""):
+def fixture(corner, code, ring_en, stress="0", ripple="", driven=False):
     """Supplies, bias generator, drivers and the core, with RING_OUT loaded as in the macro."""
     vdd = corner.vdd
     lines = [
@@ -90,14 +91,15 @@ def fixture(corner, code, ring_en, stress="0", ripple=""):
         "vibias bias_sw ibias dc 0",
         "",
         "* CONTROL DRIVERS",
-        f"vstress_in stress_in 0 {stress}",
-        f"vring_en_in ring_en_in 0 {ring_en}",
+    ]
+    if not driven:
+        lines += [f"vstress_in stress_in 0 {stress}", f"vring_en_in ring_en_in 0 {ring_en}"]
+        lines += [f"vtrim{bit} trim{bit}_in 0 dc {level}" for bit, level in enumerate(code_levels(code, vdd))]
+    lines += [
         "xbs stress_in 0 0 vdd_drv vdd_drv stress sky130_fd_sc_hd__buf_2",
         "xbe ring_en_in 0 0 vdd_drv vdd_drv ring_en sky130_fd_sc_hd__buf_2",
     ]
-    for bit, level in enumerate(code_levels(code, vdd)):
-        lines += [f"vtrim{bit} trim{bit}_in 0 dc {level}",
-                  f"xbt{bit} trim{bit}_in 0 0 vdd_drv vdd_drv trim{bit} sky130_fd_sc_hd__buf_2"]
+    lines += [f"xbt{bit} trim{bit}_in 0 0 vdd_drv vdd_drv trim{bit} sky130_fd_sc_hd__buf_2" for bit in range(6)]
 
     lines += [
         "",
@@ -114,13 +116,13 @@ def set_code(code, volts):
 
 
 def set_supply(volts):
-    return [f"alter {source} dc = {volts}" for source in ("vcore", "vstr", "vdrv")] + \
-           [f"alter vtrim{bit} dc = 0" for bit in range(6)]
+    return [f"alter {source} dc = {volts}" for source in ("vcore", "vstr", "vdrv")]
 
 
 def ring_run(tag, stop_us):
     """One transient with the ring started at 0.2 us, its output written for the frequency."""
-    return [f"tran 1n {stop_us}u", f"wrdata {tag}.txt v(ring_out)"]
+    # Steps of 1 ns or more scatter single periods by several percent.
+    return [f"tran {STEP} {stop_us}u", f"wrdata {tag}.txt v(ring_out)"]
 
 
 def control(lines):
@@ -229,7 +231,7 @@ def ripple(corner):
             f"vstep ripple_step 0 pwl(0 0 {quiet_us:.3f}u 0 {quiet_us + 0.001:.3f}u -25m)")
     circuit = fixture(corner, code, f"pwl(0 0 0.2u 0 0.201u {corner.vdd})", ripple=wave)
     lines = netlist.delvto_save(paths)
-    lines += [f"tran 1n {stop:.2f}u", "wrdata ripple.txt v(ring_out)"]
+    lines += [f"tran {STEP} {stop:.2f}u", "wrdata ripple.txt v(ring_out)"]
     lines += ["alter @vripple[pulse] = [ 0 0 0 1e-9 1e-9 24e-9 50e-9 ]", "alter @vstep[pwl] = [ 0 0 1 0 ]"]
     lines += netlist.delvto_lines(paths, SLOPE_STEP_MV / 1000) + ring_run("slope", f"{0.2 + 30 * period_us:.2f}")
     simulate(corner, "ripple", circuit, lines)

@@ -1,31 +1,4 @@
-// lerbti_ctrl: digital controller of the lerbti NBTI wear sensor.
-//
-// Two clock domains:
-//   clk      1 MHz reference: sequencing, stress control, trim and results.
-//   ring_clk squared ring output (1 to 15 MHz), asynchronous to clk: counts
-//            ring edges while the synchronised gate is high.
-//
-// Crossings:
-//   gate      clk -> ring_clk through two flops (gate_s1, gate_sync).
-//   gate_sync ring_clk -> clk through two flops (ack_s1, ack).
-//   ring_cnt, ring_ovf ring_clk -> clk as a bus sampled only after ack has
-//             fallen; gate_sync has then been low for at least one clk period
-//             and the counter no longer changes, so these paths are false
-//             paths for timing.
-//
-// A read: stress falls at the clk edge that samples start; the settle lasts
-// 2^settle clk cycles with ring_en high in its last 8; the gate is high for
-// exactly 2^gate clk cycles; after the gate the controller waits for ack to
-// fall (at most 16 cycles), takes count and overflow, raises done, and one
-// cycle later drops ring_en and lets stress follow stress_en again.
-//
-// A stopped ring (trim code 0) never raises ack during the gate, or leaves it
-// stuck high after the gate: both end the read with count 0 and overflow 0,
-// so a read never returns an earlier read's count.
-//
-// Reset: rst_n clears every flop of both domains asynchronously. ring_en is
-// low during reset, so the ring is stopped when the ring-domain flops leave
-// reset.
+// Read sequencer, ring counter and trim register of the lerbti wear sensor.
 
 `timescale 1ns / 1ps
 
@@ -63,7 +36,7 @@ module lerbti_ctrl (
     S_CLOSE
   } state_t;
 
-  // ---------------------------------------------------------------- clk domain
+  // CLK DOMAIN
   state_t      state;
   logic [14:0] timer;      // down-counter of the settle, the gate and the ack wait
   logic [3:0]  gate_n;     // gate exponent held for the running read
@@ -74,14 +47,14 @@ module lerbti_ctrl (
   logic        ack_d;
   logic        ack_rose;   // ack rose during the gate
 
-  // ---------------------------------------------------------------- ring domain
+  // RING DOMAIN
   logic        gate_s1;
   logic        gate_sync;
   logic        gate_sync_d;
   logic [15:0] ring_cnt;
   logic        ring_ovf;
 
-  // Clamped exponents: gate 4..12, settle 8..15 (0 gives the default 2^8).
+  // Clamped exponents, so a tied-off settle_log2 gives the default 256 cycles
   logic [3:0] gate_n_in;
   logic [3:0] settle_n_in;
   logic       ack_rise;
@@ -91,7 +64,7 @@ module lerbti_ctrl (
   assign settle_n_in = (settle_log2 < 4'd8)  ? 4'd8 : settle_log2;
   assign ack_rise    = ack & ~ack_d;
 
-  // 2^n - 1 cycles as a timer load value, for n from 0 to 15.
+  // Timer load for 2^n cycles
   function automatic logic [14:0] span(input logic [3:0] n);
     logic [15:0] one_hot;
     one_hot = 16'd1 << n;
@@ -169,7 +142,7 @@ module lerbti_ctrl (
               state <= S_CLOSE;
               timer <= ACK_WAIT;
             end else begin
-              // The ring never answered the gate: report an empty read.
+              // A stopped ring never acknowledged the gate, so the read returns 0 rather than an old count.
               state    <= S_IDLE;
               count    <= '0;
               overflow <= 1'b0;
@@ -187,7 +160,7 @@ module lerbti_ctrl (
             overflow <= ring_ovf;
             done     <= 1'b1;
           end else if (timer == '0) begin
-            // ack stayed high: the ring stopped inside the gate.
+            // ack stuck high means the ring stopped inside the gate
             state    <= S_IDLE;
             count    <= '0;
             overflow <= 1'b0;
@@ -204,10 +177,8 @@ module lerbti_ctrl (
     end
   end
 
-  // ---------------------------------------------------------------- ring domain
-  // The counter restarts at 1 on the first ring edge that sees gate_sync high
-  // and counts every ring edge that sees gate_sync high; it saturates at 65535
-  // and sets ring_ovf on the next edge instead of wrapping.
+  // RING DOMAIN
+  // The count starts at 1 on the first edge that sees the gate, so it equals the edges inside the gate.
   always_ff @(posedge ring_clk or negedge rst_n) begin
     if (!rst_n) begin
       gate_s1     <= 1'b0;

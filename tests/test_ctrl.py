@@ -1,6 +1,3 @@
-"""Controller tests: the self-checking Icarus bench, the d_cosim wrapper build,
-and a Yosys synthesis that must finish without latches."""
-
 import os
 import re
 import shutil

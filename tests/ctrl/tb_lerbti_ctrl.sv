@@ -1,10 +1,4 @@
-// Self-checking Icarus bench of lerbti_ctrl.
-//
-// The ring model runs only while ring_en is high and ring_alive is set, and
-// starts each run after a random phase drawn from a fixed seed. The reference
-// count is the number of ring_clk rising edges seen while the clk-domain gate
-// (dut.gate) is high. Every check prints 'FAIL: ...' on a miss; the last line
-// is 'N passed, N failed'.
+// Self-checking Icarus testbench of lerbti_ctrl.
 
 `timescale 1ns / 1ps
 
@@ -12,7 +6,7 @@ module tb_lerbti_ctrl;
 
   localparam real CLK_PERIOD = 1000.0;  // 1 MHz reference
 
-  // ---------------------------------------------------------------- stimulus
+  // STIMULUS
   logic        clk         = 1'b0;
   logic        rst_n;                // driven from X to 0 at time 0
   logic        ring_clk    = 1'b0;
@@ -58,7 +52,7 @@ module tb_lerbti_ctrl;
 
   always #(CLK_PERIOD / 2.0) clk = ~clk;
 
-  // ---------------------------------------------------------------- ring model
+  // RING MODEL
   real    ring_half  = 50.0;  // half period in ns (10 MHz)
   bit     ring_alive = 1'b1;
   integer seed       = 32'd20251222;
@@ -82,7 +76,7 @@ module tb_lerbti_ctrl;
     ring_clk = 1'b0;
   end
 
-  // ---------------------------------------------------------------- monitors
+  // MONITORS
   realtime t_start;
   realtime t_gate_rise;
   realtime t_gate_fall;
@@ -112,7 +106,7 @@ module tb_lerbti_ctrl;
   always @(posedge stress) t_stress_rise = $realtime;
   always @(negedge clk) if (in_read && done !== 1'b1 && stress !== 1'b0) stress_early = 1'b1;
 
-  // ---------------------------------------------------------------- checking
+  // CHECKING
   integer n_pass = 0;
   integer n_fail = 0;
 
@@ -205,7 +199,7 @@ module tb_lerbti_ctrl;
     check(frozen === 1'b0, {tag, ": frozen is 0"});
   endtask
 
-  // ---------------------------------------------------------------- cases
+  // CASES
   integer  rises_before;
   integer  first_count;
   integer  i;

@@ -1,0 +1,90 @@
+"""Whole-sensor bench: the core read by lerbti_ctrl in d_cosim, at 0 and 20 mV of DUT shift."""
+
+import math
+import shutil
+
+from . import bench, measure, netlist
+
+SHIFTS_MV = (0.0, 20.0)
+CODE = 28
+GATE_LOG2 = 4
+SETTLE_LOG2 = 8
+START_US = 20.2
+STOP_US = START_US + 2 ** SETTLE_LOG2 + 2 ** GATE_LOG2 + 12
+
+# d_cosim takes its vectors highest bit first
+INPUTS = [f"trim_in{bit}" for bit in range(5, -1, -1)] + ["trim_load", "calibrate"] + \
+         [f"settle{bit}" for bit in range(3, -1, -1)] + [f"gate{bit}" for bit in range(3, -1, -1)] + \
+         ["start", "stress_en", "ring_clk", "rst_n", "clk"]
+OUTPUTS = ["gate", "frozen", "overflow", "done"] + [f"count{bit}" for bit in range(15, -1, -1)] + \
+          [f"trim{bit}_in" for bit in range(5, -1, -1)] + ["ring_en_in", "stress_in"]
+
+
+def controller(corner):
+    vdd = corner.vdd
+    high, low = f"dc {vdd}", "dc 0"
+    levels = {"calibrate": low, "stress_en": high,
+              "rst_n": f"pwl(0 0 2u 0 2.001u {vdd})",
+              "clk": f"pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)",
+              "start": f"pwl(0 0 {START_US}u 0 {START_US + 0.001}u {vdd} {START_US + 3}u {vdd} {START_US + 3.001}u 0)",
+              "trim_load": f"pwl(0 0 5.2u 0 5.201u {vdd} 7.2u {vdd} 7.201u 0)"}
+    levels |= {f"trim_in{bit}": f"dc {vdd * ((CODE >> bit) & 1)}" for bit in range(6)}
+    levels |= {f"gate{bit}": f"dc {vdd * ((GATE_LOG2 >> bit) & 1)}" for bit in range(4)}
+    levels |= {f"settle{bit}": f"dc {vdd * ((SETTLE_LOG2 >> bit) & 1)}" for bit in range(4)}
+
+    # Breakpoints every 0.5 ns from just before the ring starts hold the step there,
+    # so the settle can take long steps.
+    ring_from = START_US + 2 ** SETTLE_LOG2 - 12
+    lines = ["", "* TIME STEP WHILE THE RING RUNS", f"vstep step_mark 0 pulse(0 1 {ring_from}u 0.5n 0.5n 0 1n)",
+             "rstep step_mark 0 1k", "", "* CONTROLLER IN D_COSIM"]
+    lines += [f"vc_{name} {name} 0 {level}" for name, level in levels.items()]
+    analog_in = [name for name in INPUTS]
+    lines += [f".model to_logic adc_bridge(in_low={vdd * 0.5} in_high={vdd * 0.5})",
+              f".model to_level dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)",
+              '.model ctrl d_cosim simulation="ivlng" sim_args=["./lerbti_ctrl_cosim.vvp"]',
+              f"a_in [{' '.join(analog_in)}] [{' '.join('d_' + name for name in analog_in)}] to_logic",
+              f"a_ctrl [{' '.join('d_' + name for name in INPUTS)}] [{' '.join('q_' + name for name in OUTPUTS)}] ctrl",
+              f"a_out [{' '.join('q_' + name for name in OUTPUTS)}] [{' '.join(OUTPUTS)}] to_level"]
+    return lines
+
+
+def read(corner, paths, shift_mv):
+    tag = f"read{int(shift_mv)}mv"
+    circuit = bench.fixture(corner, CODE, "", driven=True) + controller(corner)
+    lines = netlist.delvto_save(paths) + netlist.delvto_lines(paths, shift_mv / 1000)
+    lines += [f"tran 1n {STOP_US}u 0 100n",
+              f"wrdata {tag}.txt v(ring_out) v(gate) v(done) v(stress) " + " ".join(f"v(count{bit})" for bit in range(16))]
+    bench.simulate(corner, tag, circuit, lines)
+
+    data = measure.read_wrdata(corner.folder / f"{tag}.txt")
+    time = data[next(iter(data))]
+    half = corner.vdd / 2
+    if data["v(done)"][-1] < half:
+        raise SystemExit(f"sensor: the read at {shift_mv} mV never asserted done")
+    count = sum(1 << bit for bit in range(16) if data[f"v(count{bit})"][-1] > half)
+    opened = measure.crossings(time, data["v(gate)"], half, "rise")
+    closed = measure.crossings(time, data["v(gate)"], half, "fall")
+    if len(opened) != 1 or len(closed) != 1:
+        raise SystemExit(f"sensor: the read at {shift_mv} mV opened {len(opened)} and closed {len(closed)} gates")
+    edges = measure.count_edges(time, data["v(ring_out)"], half, opened[0], closed[0])
+    done_at = measure.crossings(time, data["v(done)"], half, "rise")[0]
+    stress_back = measure.crossings(time, data["v(stress)"], half, "rise")
+    early = int(any(opened[0] < moment < done_at for moment in stress_back))
+    return count, edges, early
+
+
+def run(corner):
+    source = bench.COSIM
+    if not source.is_file():
+        raise SystemExit(f"sensor: {source} is missing; run make first")
+    link = corner.folder / source.name
+    link.unlink(missing_ok=True)
+    shutil.copy(source, link)
+
+    paths = bench.dut_paths(corner)
+    reads = [read(corner, paths, shift) for shift in SHIFTS_MV]
+    (count0, edges0, early0), (count1, edges1, early1) = reads
+    bench.print_figures(count_0mv=count0, edges_0mv=edges0, count_20mv=count1, edges_20mv=edges1,
+                        stress_before_done=early0 + early1,
+                        count_slope_pct_per_mv=measure.count_slope_pct_per_mv(count0, count1, SHIFTS_MV[1]),
+                        count_error=max(measure.count_error(count0, edges0), measure.count_error(count1, edges1)))
