@@ -1,1 +1,0 @@
-"""Netlist, measurement and ngspice helpers for the lerbti benches."""

@@ -1,8 +1,5 @@
-"""Command benches of the lerbti core: python3 -m lerbti.bench NAME."""
-
 import math
 import os
-import shutil
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -188,7 +185,7 @@ def sens(corner):
     lines = netlist.delvto_save(paths)
     lines += ["op", "let vds = v(xcore.xsense.dut_d) - v(vstr)", "echo dut_vds = $&vds"]
     for index, shift in enumerate(shifts):
-        stop = 0.2 + 1.3 * 25 / (TARGET_HZ * math.exp(-shift * 0.022)) * 1e6
+        stop = run_time_us(0.7 * TARGET_HZ * math.exp(-0.024 * shift), 20)
         lines += netlist.delvto_lines(paths, shift / 1000) + ring_run(f"shift{index}", f"{stop:.2f}")
     log = simulate(corner, "sens", circuit, lines)
     freqs = [ring_frequency(corner, f"shift{index}", 20) for index in range(len(shifts))]
@@ -250,18 +247,40 @@ def ripple(corner):
                   shift_pct=100 * (f_ripple / f_quiet - 1), error_mv=measure.equivalent_shift_mv(f_quiet, f_ripple, slope))
 
 
-BENCHES = {"trim": trim, "sens": sens, "supply": supply, "ripple": ripple}
+def trigger(corner):
+    """Ring cycles against trigger toggles at the least and the most ring current."""
+    paths = dut_paths(corner)
+    cases = {"least": (16, 66.0), "most": (63, 0.0)}
+    circuit = fixture(corner, 16, f"pwl(0 0 0.2u 0 0.201u {corner.vdd})")
+    lines = netlist.delvto_save(paths)
+    for name, (code, shift) in cases.items():
+        lines += set_code(code, corner.vdd) + netlist.delvto_lines(paths, shift / 1000)
+        lines += [f"tran {STEP} 12u", f"wrdata {name}.txt v(ring_out) v(xcore.ring_node)"]
+    simulate(corner, "trigger", circuit, lines)
+    for name in cases:
+        data = measure.read_wrdata(corner.folder / f"{name}.txt")
+        time = data[next(iter(data))]
+        ring = measure.crossings(time, data["v(xcore.ring_node)"], corner.vdd / 2, "fall")
+        toggles = measure.crossings(time, data["v(ring_out)"], corner.vdd / 2, "rise")
+        toggles = toggles[toggles > time[-1] / 3]
+        if len(toggles) < 3:
+            raise SystemExit(f"trigger: {len(toggles)} toggles at the {name} current")
+        cycles = sum(toggles[0] <= moment < toggles[-1] for moment in ring)
+        edges = len(toggles) - 1
+        print_figures(**{f"ring_cycles_{name}": cycles, f"toggles_{name}": edges,
+                         f"toggles_per_cycle_{name}": edges / cycles})
+
+
+BENCHES = {"trim": trim, "sens": sens, "supply": supply, "ripple": ripple, "trigger": trigger}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES and argv[1] != "sensor":
-        raise SystemExit(f"usage: python3 -m lerbti.bench {{{'|'.join([*BENCHES, 'sensor'])}}}")
-    corner = Corner.from_environment()
-    if argv[1] == "sensor":
-        from . import sensor
-        sensor.run(corner)
-    else:
-        BENCHES[argv[1]](corner)
+    from . import sensor
+
+    benches = BENCHES | {"sensor": sensor.run, "wake": sensor.wake}
+    if len(argv) != 2 or argv[1] not in benches:
+        raise SystemExit(f"usage: python3 -m lerbti.bench {{{'|'.join(benches)}}}")
+    benches[argv[1]](Corner.from_environment())
 
 
 if __name__ == "__main__":

@@ -1,6 +1,3 @@
-"""Whole-sensor bench: the core read by lerbti_ctrl in d_cosim, at 0 and 20 mV of DUT shift."""
-
-import math
 import shutil
 
 from . import bench, measure, netlist
@@ -20,7 +17,7 @@ OUTPUTS = ["gate", "frozen", "overflow", "done"] + [f"count{bit}" for bit in ran
           [f"trim{bit}_in" for bit in range(5, -1, -1)] + ["ring_en_in", "stress_in"]
 
 
-def controller(corner):
+def controller(corner, settle_log2=SETTLE_LOG2):
     vdd = corner.vdd
     high, low = f"dc {vdd}", "dc 0"
     levels = {"calibrate": low, "stress_en": high,
@@ -30,11 +27,11 @@ def controller(corner):
               "trim_load": f"pwl(0 0 5.2u 0 5.201u {vdd} 7.2u {vdd} 7.201u 0)"}
     levels |= {f"trim_in{bit}": f"dc {vdd * ((CODE >> bit) & 1)}" for bit in range(6)}
     levels |= {f"gate{bit}": f"dc {vdd * ((GATE_LOG2 >> bit) & 1)}" for bit in range(4)}
-    levels |= {f"settle{bit}": f"dc {vdd * ((SETTLE_LOG2 >> bit) & 1)}" for bit in range(4)}
+    levels |= {f"settle{bit}": f"dc {vdd * ((settle_log2 >> bit) & 1)}" for bit in range(4)}
 
     # Breakpoints every 0.5 ns from just before the ring starts hold the step there,
     # so the settle can take long steps.
-    ring_from = START_US + 2 ** SETTLE_LOG2 - 12
+    ring_from = START_US + 2 ** settle_log2 - 12
     lines = ["", "* TIME STEP WHILE THE RING RUNS", f"vstep step_mark 0 pulse(0 1 {ring_from}u 0.5n 0.5n 0 1n)",
              "rstep step_mark 0 1k", "", "* CONTROLLER IN D_COSIM"]
     lines += [f"vc_{name} {name} 0 {level}" for name, level in levels.items()]
@@ -48,11 +45,12 @@ def controller(corner):
     return lines
 
 
-def read(corner, paths, shift_mv):
-    tag = f"read{int(shift_mv)}mv"
-    circuit = bench.fixture(corner, CODE, "", driven=True) + controller(corner)
+def read(corner, paths, shift_mv, settle_log2=SETTLE_LOG2):
+    tag = f"read{int(shift_mv)}mv_settle{settle_log2}"
+    stop = STOP_US - 2 ** SETTLE_LOG2 + 2 ** settle_log2
+    circuit = bench.fixture(corner, CODE, "", driven=True) + controller(corner, settle_log2)
     lines = netlist.delvto_save(paths) + netlist.delvto_lines(paths, shift_mv / 1000)
-    lines += [f"tran 1n {STOP_US}u 0 100n",
+    lines += [f"tran 1n {stop}u 0 100n",
               f"wrdata {tag}.txt v(ring_out) v(gate) v(done) v(stress) " + " ".join(f"v(count{bit})" for bit in range(16))]
     bench.simulate(corner, tag, circuit, lines)
 
@@ -73,14 +71,15 @@ def read(corner, paths, shift_mv):
     return count, edges, early
 
 
-def run(corner):
+def copy_controller(corner):
     source = bench.COSIM
     if not source.is_file():
         raise SystemExit(f"sensor: {source} is missing; run make first")
-    link = corner.folder / source.name
-    link.unlink(missing_ok=True)
-    shutil.copy(source, link)
+    shutil.copy(source, corner.folder / source.name)
 
+
+def run(corner):
+    copy_controller(corner)
     paths = bench.dut_paths(corner)
     reads = [read(corner, paths, shift) for shift in SHIFTS_MV]
     (count0, edges0, early0), (count1, edges1, early1) = reads
@@ -88,3 +87,13 @@ def run(corner):
                         stress_before_done=early0 + early1,
                         count_slope_pct_per_mv=measure.count_slope_pct_per_mv(count0, count1, SHIFTS_MV[1]),
                         count_error=max(measure.count_error(count0, edges0), measure.count_error(count1, edges1)))
+
+
+def wake(corner):
+    """First read after stress with the default settle against one after a settle of 2048 cycles."""
+    copy_controller(corner)
+    paths = bench.dut_paths(corner)
+    first, _, _ = read(corner, paths, 66.0)
+    settled, _, _ = read(corner, paths, 66.0, settle_log2=11)
+    bench.print_figures(count_default_settle=first, count_long_settle=settled,
+                        wake_error_pct=100 * abs(first / settled - 1))

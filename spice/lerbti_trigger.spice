@@ -2,18 +2,18 @@
 .subckt lerbti_trigger VDD VSS VRING VBN RING_EN IN RING_OUT
 
 * INPUT STAGE
-XPI A IN VRING VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as a ring pull-up, trips with the ring
+XPI A IN VRING VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ four ring pull-ups against 3.5 IRING, trips with the ring
 XNI A IN SI VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSI SI VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ crowbar held to 2 IRING, four times the latch
+XSI SI VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 IRING, pulls A past the latch within one ring stage delay
 
 * PMOS BIAS FOR THE LATCH
 XNPB PB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ IRING into the PMOS diode
 XPPB PB PB VRING VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* FORWARD INVERTER A TO B, PULL-UP STARVED AT 2 IRING
-XPSA FA_P PB VRING VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ A falls slowly, so this limits the crowbar
-XPA B A FA_P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNA B A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ full strength, B follows the short high pulse of A
+* FORWARD INVERTER A TO B, PULL-DOWN STARVED AT 2 IRING
+XPA B A VRING VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ trips one Vsg below VDD, as A never falls far at ff_hot
+XNA B A FA_N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNSA FA_N VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FEEDBACK B TO A, STARVED AT IRING/2 SO THE INPUT ALWAYS WINS
 XPSF FB_P PB VRING VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half the diode's W/L

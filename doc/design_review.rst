@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and a second set of cases was worked through the
+plan and the specification later. Each row gives the failing case, its severity, the fix taken, and
+the run or test that covers it. Figures come from the schematic unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The trigger latch holds its state against a starved input stage, so RING_OUT never toggles.
+     - High
+     - The latch feedback is starved at IRING/2 on both sides, below the input stage at 2 IRING. The
+       forward inverter has a full-strength pull-down so that B follows the short high pulse of A at
+       100 C and 66 mV, where the first cut missed every toggle.
+     - ``make trigger`` (bench trigger at ss_cold and ff_hot, least and most IRING), recorded in
+       doc/design_notes.md
+   * - R2
+     - The first read after stress at ss_cold with 66 mV reads a bias chain that is still settling.
+     - Medium
+     - Settle of 2^settle_log2 clk cycles, 256 by default, with the ring enabled only for the last 8.
+     - ``make wake`` (bench wake at ss_cold), recorded in doc/design_notes.md
+   * - R3
+     - STRESS returns before the ring domain has seen the gate close, so the count is short.
+     - High
+     - The controller waits for the synchronised acknowledge, takes the count, raises done, and only
+       then drops ring_en and returns to stress.
+     - Row count (sensor bench, stress_en high, count against the RING_OUT edges inside the gate) and
+       tests/ctrl case 2
+   * - R4
+     - Trim steps lose monotonicity under mismatch with small weak-inversion units.
+     - Medium
+     - Unit pfet of 1 by 8 um in moderate inversion at IDUT/16, every unit a separate instance.
+     - Row trim_monotonic over 20 fixed seeds, with msb_step_lsb printed beside it
+   * - R5
+     - Gate lengths and counts out of range give false wear.
+     - Medium
+     - gate_log2 is clamped to 4..12, the counter saturates and flags overflow. The refusals of the
+       conversion wait for lerbti.readout (pending row readout).
+     - tests/ctrl cases 3 and 5
+   * - R6
+     - The calibration cannot be restored after power-up because cal_count is lost.
+     - Medium
+     - trim_load loads trim_in and cal_in and sets frozen.
+     - tests/ctrl case 7. The conversion test of a zero cal_count waits for lerbti.readout.
+   * - R7
+     - The ring runs at twice the target.
+     - High
+     - IRING = IDUT x code / 16, node load set so that 9.77 MHz falls at code 28 at tt and 27 C.
+     - Bench trim prints code_at_target at each corner and temperature, row trim_range
+   * - R8
+     - The CI time budget cannot hold with a running ring through every settle.
+     - Medium
+     - The ring is off during the settle, the sensor bench takes long steps there, each bench sweeps
+       inside one ngspice process.
+     - Bench times in doc/design_notes.md, wall time printed by .ci/run
+   * - R9
+     - Each measure power line is over its budget.
+     - Low
+     - Lower IRING (R7). The power bench prints each branch current beside the total.
+     - Row power_measure
+   * - R10
+     - The counter saturates at the top of the stated ring range.
+     - Low
+     - Stated range 1 to 15 MHz, saturation with overflow above it.
+     - tests/ctrl case 5 (16.5 MHz, 4096-cycle gate)
+   * - R11
+     - DUT to replica offset reads as a temperature error after a 27 C calibration.
+     - Medium
+     - DUT and replica are 32 um2 each (sigma 1.0 mV from the kit's mismatch model). Common centroid
+       waits for the layout.
+     - Row readout_zero (pending, model not built)
+   * - R12
+     - The cascode bias leaves the DUT in triode, so the slope falls below the sensitivity row.
+     - High
+     - The cascode-bias diode is 0.42/8 um against a 16/0.5 um cascode (W/L ratio 1/600).
+     - Bench sens prints dut_vds_over_ut at each corner (8.7 at tt)
+   * - C1
+     - A read with a stopped ring (trim code 0) hangs the controller or returns the previous count.
+     - High
+     - Every wait on the acknowledge is bounded to 16 clk cycles. A gate that was never acknowledged,
+       or an acknowledge that never falls, ends the read with count 0 and done.
+     - tests/ctrl case 6 (ring_clk held still, also after a good read)
+   * - C2
+     - After a warm reset the trim code returns to its reset value and reads are converted as wear.
+     - High
+     - Reset clears frozen and sets trim to 32, so a read before trim_load shows frozen low. The
+       system must restore with trim_load after every reset. The conversion must refuse a row that
+       is unfrozen or whose code differs from the calibration record (pending row readout).
+     - tests/ctrl case 7
+   * - C3
+     - A tied-off settle_log2 gives a one-cycle settle, and the ring enable underflows.
+     - High
+     - settle_log2 is clamped to 8..15, so 0 gives the default 256 cycles.
+     - tests/ctrl case 4 (settle_log2 of 0, 6 and 9)
+   * - C4
+     - The ripple bench runs a fixed code with an assumed slope, so the second-harmonic pulling is
+       not exercised at the slow and fast corners.
+     - Medium
+     - Bench ripple is a command bench that selects the code nearest the target at each corner and
+       divides by the slope it measures there.
+     - Row ripple at every corner

@@ -1,0 +1,69 @@
+# lerbti
+
+lerbti is an on-die NBTI wear sensor macro in SKY130 for the compute tiles of a processor. A pfet_01v8 DUT is stressed with its gate at ground and its source on the stress rail VSTR. For a read, the DUT is biased in weak inversion at the gate-source voltage of an unstressed replica, so its current falls exponentially with its threshold shift. A 6-bit trim mirror copies that current into a five-stage current-starved ring, a starved Schmitt trigger squares the ring, and the controller counts it over a gate of 16 to 4096 cycles of a 1 MHz clock.
+
+```
+            VSTR                                    VDD
+             |                                       |
+ STRESS -> lerbti_mux --DUT_GATE--> lerbti_sense --IDUT--> lerbti_trim --IRING--> lerbti_ring --tap--> lerbti_trigger --> RING_OUT
+             ^   (TG to VG or VSS)   replica, DUT,          6-bit binary       5 stages, pull-down      starved latch      |
+             |                       cascodes, parks        PMOS mirror        starved only                                |
+            VG <---------------------------------------+    TRIM[5:0]          RING_EN                                     v
+                                                                                                        lerbti_ctrl (ring_clk)
+ IBIAS (100 nA) -> lerbti_sense                                                  lerbti_ctrl: stress, ring_en, trim, count
+```
+
+The three techniques of the design are in the first circuit:
+
+- The ring stages starve only their pull-down, so a node trips the next stage one PMOS source-gate voltage below VDD and the period does not follow VDD to first order.
+- DUT and replica are each cascoded, with the cascode gate VC taken from a small PMOS diode on VSTR, so both sit at the same drain-source voltage whatever VSTR does.
+- In stress mode only the DUT sees a gate-source stress. The ring and trigger rail is switched off, VG, VC and the trim gates are parked at their sources, and IBIAS is cut.
+
+## Results
+
+Every figure below comes from the schematic (no layout is drawn yet), with the SKY130 kit models, junction areas and estimated wire loads. Each was printed by `signoff sim signoff/lerbti.toml BENCH --corner CORNER` on the committed circuits, and the same benches run whole in CI through `signoff run`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| function (count slope, 0 to 20 mV) | at least 1.2 %/mV | 1.76 | 1.72 | 1.55 | sensor |
+| count (count against RING_OUT edges in the gate) | at most 1 count | 0 | 0 | 0 | sensor |
+| sensitivity (least local slope, 0 to 66 mV) | at least 1.2 %/mV | 1.69 | SENS_SS | 1.47 | sens |
+| sensitivity_hot, stretch (tt at 100 C) | at least 2 %/mV | 1.52 | | | sens |
+| supply (1.8 V to 1.7 or 1.9 V) | at most 4 mV | 0.50 | 0.81 | 1.37 | supply |
+| ripple (50 mVpp, 20 MHz) | at most 2 mV | 0.61 | 0.01 | 0.48 | ripple |
+| trim_range (spare codes, 0 to 100 C) | at least 4 codes | TRIM_TT | TRIM_SS | TRIM_FF | trim |
+| trim_monotonic (least step, 20 samples) | at least 0 LSB | TRIM_MONO | | | trim |
+| power_measure | at most 8 uW | POWER_M | | | power |
+| power_stress | at most 30 nW | POWER_S | | | power |
+
+The rows of the model, the readout, the controller bench and its flow, the layout and the calibration search are not built yet. They stand in signoff/pending with their reasons.
+
+## Tools
+
+The project needs these tools on the machine:
+
+- `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
+- ngspice 45 with the XSPICE code models and its Icarus Verilog link (d_cosim), Icarus Verilog and Yosys.
+- The SKY130 kit under `$PDK_ROOT` (sky130A and its sky130_fd_sc_hd cells).
+- Python 3 with numpy and pytest, installed by `make deps`.
+
+Two commands do the whole set-up:
+
+```
+make sensor   # builds the controller for d_cosim and runs the whole sensor at tt, printing its counts
+make test     # installs numpy and pytest and passes the tests (python3 -m pytest -q tests)
+```
+
+`.ci/run` builds everything from source, runs `signoff run` on each configuration in signoff/, runs the tests and prints signoff/pending.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit per block, and lerbti_core that joins them with the wire loads |
+| rtl/ | lerbti_ctrl, the controller |
+| benches/ | the power deck and the d_cosim wrapper of the controller |
+| lerbti/ | command benches, the DUT finder and the measurements |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | pytest tests, the controller testbench, test inputs in tests/cases/ and planted faults in tests/faults/ |
+| doc/ | design notes and the design review table |
