@@ -144,7 +144,7 @@ def run_time_us(frequency_hz, cycles, skip=4, start_us=0.2):
 
 def probe(corner, codes=PROBE_CODES):
     """DC ring current of every code, and the ring frequency at a few codes."""
-    circuit = fixture(corner, codes[0], f"pwl(0 0 0.2u 0 0.201u {corner.vdd})")
+    circuit = fixture(corner, 28, f"pwl(0 0 0.2u 0 0.201u {corner.vdd})")
     lines = []
     for code in range(64):
         lines += set_code(code, corner.vdd) + ["op", f"let iring = {RING_DIODE}", f"echo iring_{code} = $&iring"]
@@ -169,6 +169,12 @@ def print_figures(**figures):
 # BENCHES
 
 def trim(corner):
+    # A mismatch sample serves only the step row, so it skips the ring runs of the range row.
+    if os.environ.get("SIGNOFF_SEED"):
+        currents, _, _ = probe(corner, codes=())
+        print_figures(min_step_lsb=measure.least_step_lsb(currents), msb_step_lsb=measure.step_lsb(currents, 31),
+                      iring_code28_na=currents[28] * 1e9)
+        return
     currents, codes, freqs = probe(corner)
     code = measure.code_at_target(codes, freqs, TARGET_HZ)
     for probe_code, freq in zip(codes, freqs):
@@ -260,7 +266,10 @@ def trigger(corner):
     for name in cases:
         data = measure.read_wrdata(corner.folder / f"{name}.txt")
         time = data[next(iter(data))]
-        ring = measure.crossings(time, data["v(xcore.ring_node)"], corner.vdd / 2, "fall")
+        node = data["v(xcore.ring_node)"]
+        late = node[time > time[-1] / 3]
+        # The ring tap swings from VDD down to about one volt only, so cross it at the middle of its own swing.
+        ring = measure.crossings(time, node, (late.max() + late.min()) / 2, "fall")
         toggles = measure.crossings(time, data["v(ring_out)"], corner.vdd / 2, "rise")
         toggles = toggles[toggles > time[-1] / 3]
         if len(toggles) < 3:

@@ -45,6 +45,9 @@ def controller(corner, settle_log2=SETTLE_LOG2):
     return lines
 
 
+frequencies = {}
+
+
 def read(corner, paths, shift_mv, settle_log2=SETTLE_LOG2):
     tag = f"read{int(shift_mv)}mv_settle{settle_log2}"
     stop = STOP_US - 2 ** SETTLE_LOG2 + 2 ** settle_log2
@@ -65,6 +68,8 @@ def read(corner, paths, shift_mv, settle_log2=SETTLE_LOG2):
     if len(opened) != 1 or len(closed) != 1:
         raise SystemExit(f"sensor: the read at {shift_mv} mV opened {len(opened)} and closed {len(closed)} gates")
     edges = measure.count_edges(time, data["v(ring_out)"], half, opened[0], closed[0])
+    inside = [moment for moment in measure.crossings(time, data["v(ring_out)"], half, "rise") if opened[0] <= moment < closed[0]]
+    frequencies[tag] = (len(inside) - 1) / (inside[-1] - inside[0])
     done_at = measure.crossings(time, data["v(done)"], half, "rise")[0]
     stress_back = measure.crossings(time, data["v(stress)"], half, "rise")
     early = int(any(opened[0] < moment < done_at for moment in stress_back))
@@ -95,5 +100,7 @@ def wake(corner):
     paths = bench.dut_paths(corner)
     first, _, _ = read(corner, paths, 66.0)
     settled, _, _ = read(corner, paths, 66.0, settle_log2=11)
+    first_hz, settled_hz = frequencies["read66mv_settle8"], frequencies["read66mv_settle11"]
     bench.print_figures(count_default_settle=first, count_long_settle=settled,
-                        wake_error_pct=100 * abs(first / settled - 1))
+                        freq_mhz_default_settle=first_hz / 1e6, freq_mhz_long_settle=settled_hz / 1e6,
+                        wake_error_pct=100 * abs(first_hz / settled_hz - 1))

@@ -25,16 +25,18 @@ Every figure below comes from the schematic (no layout is drawn yet), with the S
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function (count slope, 0 to 20 mV) | at least 1.2 %/mV | 1.76 | 1.72 | 1.55 | sensor |
-| count (count against RING_OUT edges in the gate) | at most 1 count | 0 | 0 | 0 | sensor |
-| sensitivity (least local slope, 0 to 66 mV) | at least 1.2 %/mV | 1.69 | SENS_SS | 1.47 | sens |
-| sensitivity_hot, stretch (tt at 100 C) | at least 2 %/mV | 1.52 | | | sens |
-| supply (1.8 V to 1.7 or 1.9 V) | at most 4 mV | 0.50 | 0.81 | 1.37 | supply |
-| ripple (50 mVpp, 20 MHz) | at most 2 mV | 0.61 | 0.01 | 0.48 | ripple |
-| trim_range (spare codes, 0 to 100 C) | at least 4 codes | TRIM_TT | TRIM_SS | TRIM_FF | trim |
-| trim_monotonic (least step, 20 samples) | at least 0 LSB | TRIM_MONO | | | trim |
-| power_measure | at most 8 uW | POWER_M | | | power |
-| power_stress | at most 30 nW | POWER_S | | | power |
+| function (count slope, 0 to 20 mV) | at least 1.2 %/mV | 1.72 | 1.74 | 1.53 | sensor |
+| count (count against RING_OUT edges in the gate) | at most 1 count | 0 | 1 | 0 | sensor |
+| sensitivity (least local slope, 0 to 66 mV) | at least 1.2 %/mV | 1.69 | 1.75 | 1.47 | sens |
+| sensitivity_hot, stretch (at 100 C) | at least 2 %/mV | 1.52 | 1.67 | 1.47 | sens |
+| supply (1.8 V to 1.7 or 1.9 V) | at most 4 mV | 0.49 | 0.81 | 1.37 | supply |
+| ripple (50 mVpp, 20 MHz) | at most 2 mV | 0.67 | 0.04 | 0.45 | ripple |
+| trim_range (spare codes, least of 0, 27 and 100 C) | at least 4 codes | 23.6 | 21.7 | 15.7 | trim |
+| trim_monotonic (least step, 20 samples) | at least 0 LSB | 0.53 | | | trim |
+| power_measure | at most 8 uW | 5.15 | | | power |
+| power_stress | at most 30 nW | 3.6 | | | power |
+
+The sensitivity_hot row is a stretch row and gates nothing. Its figure is the least slope at 100 C, which is the corner's own temperature at ff_hot. At tt the sensor reads 151 counts at 0 mV and 107 at 20 mV in a 16-cycle gate at code 28. The trim bench finds the target of 9.77 MHz at code 29.6 at tt and 27 C, and the MSB step sigma over the 20 samples is 0.22 LSB. The DUT sits at 8.7 UT of drain-source voltage at tt (sens bench). The power bench splits the 5.15 uW at tt into 252 nA from VSTR (replica, cascode bias and DUT), 100 nA of IBIAS, 429 nA in the trim reference, 187 nA in the ring bias and 1.35 uA on the ring and trigger rail.
 
 The rows of the model, the readout, the controller bench and its flow, the layout and the calibration search are not built yet. They stand in signoff/pending with their reasons.
 

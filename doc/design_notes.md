@@ -42,3 +42,21 @@ Failures met while bringing up the first transistor cut, with their cause and fi
 - The bias generator of the first benches had a PMOS from VDD straight onto the IBIAS line, which fed 7.8 uA into the core and ran the ring at 180 MHz (power bench). It was removed, so IBIAS comes from a 1:1 PMOS mirror through a series switch.
 - ngspice's notes on stderr landed inside printed values when both streams shared one file, which lost one code of the trim sweep. The measurement package now keeps the two streams apart.
 - ngspice's Icarus link holds each d_cosim port in one 32-bit word, so cal_in and cal_count do not cross into the analog benches. The Icarus testbench covers both.
+
+## Trim MSB step sigma of 0.28 LSB
+
+- With units of 1 by 8 um the step from code 31 to 32 had a sigma of 0.28 LSB over the 20 fixed seeds (trim bench, tt), above the 0.25 LSB that keeps a negative step near 4 sigma.
+- Fix: units of 1 by 12 um. The sigma fell to 0.22 LSB and the least step over the 20 samples to 0.53 LSB (trim bench, tt). VBP then carries about 13 pF of gate capacitance, which slews at 4 IDUT and still settles inside the 256 us default (see the wake run below).
+
+## Bench times
+
+Wall times of one run at tt on the schematic, taken with about eight runs sharing the eight cores, as in CI.
+
+| Bench | Time at tt | Ring-running time in the run |
+|---|---|---|
+| sensor | 360 s | two reads of 8 + 16 us |
+| sens | 689 s | twelve runs of 25 cycles, 3 to 13 us each |
+| supply | 317 s | trim probe, then four runs of 25 cycles |
+| ripple | 489 s | trim probe, 212 cycles with and without ripple, one slope run |
+| trim | 178 s (54 s for a mismatch sample, which skips the ring runs) | three runs of 6 us |
+| power | 77 s | 5.3 us measure, then 34 us of stress |
