@@ -7,10 +7,8 @@ vdrv vdd_drv 0 dc {vdd}
 vstr vstr 0 pwl(0 {vdd} 6u {vdd} 6.01u {vstress})
 
 * BIAS GENERATOR, CUT BY STRESS
-iref bias_ref 0 100n
-xbg1 bias_ref bias_ref vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbg2 bias_out bias_ref vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbg4 bias_out stress bias_sw vdd_drv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.include lerbti_bias.spice
+xbias vdd_drv stress bias_sw lerbti_bias
 vibias bias_sw ibias dc 0
 
 * CONTROL, MEASURE UNTIL 6 US THEN STRESS

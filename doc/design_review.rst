@@ -20,13 +20,14 @@ the run or test that covers it. Figures come from the schematic unless a row say
      - The latch feedback is starved at IRING/2 on both sides, below the input stage at 2 IRING. The
        forward inverter has a full-strength pull-down so that B follows the short high pulse of A at
        100 C and 66 mV, where the first cut missed every toggle.
-     - ``make trigger`` (bench trigger at ss_cold and ff_hot, least and most IRING), recorded in
-       doc/design_notes.md
+     - ``make trigger`` (bench trigger at ss_cold and ff_hot, least and most IRING): one toggle per
+       ring cycle in all four cases, recorded in doc/design_notes.md
    * - R2
      - The first read after stress at ss_cold with 66 mV reads a bias chain that is still settling.
      - Medium
      - Settle of 2^settle_log2 clk cycles, 256 by default, with the ring enabled only for the last 8.
-     - ``make wake`` (bench wake at ss_cold), recorded in doc/design_notes.md
+     - ``make wake`` (bench wake at ss_cold, 66 mV): IRING within 0.014 % of its value after a
+       2048-cycle settle, recorded in doc/design_notes.md
    * - R3
      - STRESS returns before the ring domain has seen the gate close, so the count is short.
      - High
@@ -37,8 +38,9 @@ the run or test that covers it. Figures come from the schematic unless a row say
    * - R4
      - Trim steps lose monotonicity under mismatch with small weak-inversion units.
      - Medium
-     - Unit pfet of 1 by 8 um in moderate inversion at IDUT/16, every unit a separate instance.
-     - Row trim_monotonic over 20 fixed seeds, with msb_step_lsb printed beside it
+     - Unit pfet of 1 by 12 um in moderate inversion at IDUT/16, every unit a separate instance.
+     - Row trim_monotonic over 20 fixed seeds, with msb_step_lsb printed beside it (sigma 0.22 LSB at
+       tt)
    * - R5
      - Gate lengths and counts out of range give false wear.
      - Medium

@@ -8,6 +8,7 @@ from . import measure, netlist, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE = ROOT / "spice" / "lerbti_core.spice"
+BIAS = ROOT / "benches" / "lerbti_bias.spice"
 COSIM = ROOT / "build" / "lerbti_ctrl_cosim.vvp"
 TOP = "xcore vdd_core 0 vstr ibias stress ring_en trim0 trim1 trim2 trim3 trim4 trim5 ring_out lerbti_core"
 DUT_NET = "dut_gate"
@@ -81,10 +82,8 @@ def fixture(corner, code, ring_en, stress="0", ripple="", driven=False):
     lines += [
         "",
         "* BIAS GENERATOR, CUT BY STRESS",
-        "iref bias_ref 0 100n",
-        "xbg1 bias_ref bias_ref vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xbg2 bias_out bias_ref vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xbg4 bias_out stress bias_sw vdd_drv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        f".include {BIAS}",
+        "xbias vdd_drv stress bias_sw lerbti_bias",
         "vibias bias_sw ibias dc 0",
         "",
         "* CONTROL DRIVERS",

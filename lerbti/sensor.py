@@ -1,5 +1,7 @@
 import shutil
 
+import numpy as np
+
 from . import bench, measure, netlist
 
 SHIFTS_MV = (0.0, 20.0)
@@ -29,11 +31,7 @@ def controller(corner, settle_log2=SETTLE_LOG2):
     levels |= {f"gate{bit}": f"dc {vdd * ((GATE_LOG2 >> bit) & 1)}" for bit in range(4)}
     levels |= {f"settle{bit}": f"dc {vdd * ((settle_log2 >> bit) & 1)}" for bit in range(4)}
 
-    # Breakpoints every 0.5 ns from just before the ring starts hold the step there,
-    # so the settle can take long steps.
-    ring_from = START_US + 2 ** settle_log2 - 12
-    lines = ["", "* TIME STEP WHILE THE RING RUNS", f"vstep step_mark 0 pulse(0 1 {ring_from}u 0.5n 0.5n 0 1n)",
-             "rstep step_mark 0 1k", "", "* CONTROLLER IN D_COSIM"]
+    lines = ["", "* CONTROLLER IN D_COSIM"]
     lines += [f"vc_{name} {name} 0 {level}" for name, level in levels.items()]
     analog_in = [name for name in INPUTS]
     lines += [f".model to_logic adc_bridge(in_low={vdd * 0.5} in_high={vdd * 0.5})",
@@ -46,15 +44,18 @@ def controller(corner, settle_log2=SETTLE_LOG2):
 
 
 frequencies = {}
+biases = {}
 
 
-def read(corner, paths, shift_mv, settle_log2=SETTLE_LOG2):
+def read(corner, paths, shift_mv, settle_log2=SETTLE_LOG2, probe_bias=False):
     tag = f"read{int(shift_mv)}mv_settle{settle_log2}"
     stop = STOP_US - 2 ** SETTLE_LOG2 + 2 ** settle_log2
     circuit = bench.fixture(corner, CODE, "", driven=True) + controller(corner, settle_log2)
     lines = netlist.delvto_save(paths) + netlist.delvto_lines(paths, shift_mv / 1000)
+    lines += [f"save all {bench.RING_DIODE}"] * probe_bias
     lines += [f"tran 1n {stop}u 0 100n",
-              f"wrdata {tag}.txt v(ring_out) v(gate) v(done) v(stress) " + " ".join(f"v(count{bit})" for bit in range(16))]
+              f"wrdata {tag}.txt v(ring_out) v(gate) v(done) v(stress) " + " ".join(f"v(count{bit})" for bit in range(16))
+              + f" {bench.RING_DIODE} v(xcore.xtrim.vbp)" * probe_bias]
     bench.simulate(corner, tag, circuit, lines)
 
     data = measure.read_wrdata(corner.folder / f"{tag}.txt")
@@ -70,6 +71,11 @@ def read(corner, paths, shift_mv, settle_log2=SETTLE_LOG2):
     edges = measure.count_edges(time, data["v(ring_out)"], half, opened[0], closed[0])
     inside = [moment for moment in measure.crossings(time, data["v(ring_out)"], half, "rise") if opened[0] <= moment < closed[0]]
     frequencies[tag] = (len(inside) - 1) / (inside[-1] - inside[0])
+    if probe_bias:
+        window = (time >= opened[0]) & (time < closed[0])
+        iring = data[bench.RING_DIODE.lstrip("@")] if bench.RING_DIODE.lstrip("@") in data else data[bench.RING_DIODE]
+        biases[tag] = (np.trapezoid(iring[window], time[window]) / (closed[0] - opened[0]),
+                       data["v(xcore.xtrim.vbp)"][np.searchsorted(time, opened[0])])
     done_at = measure.crossings(time, data["v(done)"], half, "rise")[0]
     stress_back = measure.crossings(time, data["v(stress)"], half, "rise")
     early = int(any(opened[0] < moment < done_at for moment in stress_back))
@@ -98,9 +104,12 @@ def wake(corner):
     """First read after stress with the default settle against one after a settle of 2048 cycles."""
     copy_controller(corner)
     paths = bench.dut_paths(corner)
-    first, _, _ = read(corner, paths, 66.0)
-    settled, _, _ = read(corner, paths, 66.0, settle_log2=11)
+    first, _, _ = read(corner, paths, 66.0, probe_bias=True)
+    settled, _, _ = read(corner, paths, 66.0, settle_log2=11, probe_bias=True)
+    (first_a, first_vbp), (settled_a, settled_vbp) = biases["read66mv_settle8"], biases["read66mv_settle11"]
     first_hz, settled_hz = frequencies["read66mv_settle8"], frequencies["read66mv_settle11"]
     bench.print_figures(count_default_settle=first, count_long_settle=settled,
                         freq_mhz_default_settle=first_hz / 1e6, freq_mhz_long_settle=settled_hz / 1e6,
-                        wake_error_pct=100 * abs(first_hz / settled_hz - 1))
+                        iring_na_default_settle=first_a * 1e9, iring_na_long_settle=settled_a * 1e9,
+                        iring_error_pct=100 * abs(first_a / settled_a - 1),
+                        vbp_difference_mv=1000 * (first_vbp - settled_vbp))

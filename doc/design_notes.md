@@ -35,7 +35,8 @@ Failures met while bringing up the first transistor cut, with their cause and fi
 ## Frequency scatter from the time step
 
 - Single ring periods scattered by up to 90 % with a 4 ns step ceiling, and by 1.5 % with 1 ns, against 0.01 % with 0.5 ns (tt core deck, code 28).
-- Fix: every ring measurement runs with a 0.5 ns step. The sensor bench takes 100 ns steps through the settle and holds 0.5 ns from 12 us before the ring starts with a train of source breakpoints.
+- Fix: every frequency measurement of the core benches runs with a 0.5 ns step.
+- The sensor bench cannot afford that step through its 256 us settle, so it runs with a 100 ns ceiling and single periods in the gate scatter by about 3 % (sensor bench, tt). The count is taken over the whole gate, and the count row compares it with the RING_OUT edges of the same waveform. A train of source breakpoints was tried to hold the step near the ring, but a pulse with zero width sets no breakpoints in ngspice and one with a width makes the step ten times finer than needed.
 
 ## Bench faults
 
@@ -60,3 +61,8 @@ Wall times of one run at tt on the schematic, taken with about eight runs sharin
 | ripple | 489 s | trim probe, 212 cycles with and without ripple, one slope run |
 | trim | 178 s (54 s for a mismatch sample, which skips the ring runs) | three runs of 6 us |
 | power | 77 s | 5.3 us measure, then 34 us of stress |
+
+## Recorded runs
+
+- Wake (`make wake`, bench wake at ss_cold with 66 mV, schematic): after stress, the default settle of 256 cycles gives an IRING of 47.695 nA averaged over the gate, against 47.702 nA after a settle of 2048 cycles, a difference of 0.014 %. VBP at the opening of the gate agrees within 1 uV. The counts are 32 and 32 in the 16-cycle gate, and the ring frequencies 2.0296 and 2.0273 MHz, which differ by less than the period scatter of the sensor bench's time step.
+- Trigger (`make trigger`, bench trigger at ss_cold and ff_hot, schematic): at the least ring current (code 16 with 66 mV) and the most (code 63 with no shift), RING_OUT toggles once per ring cycle at both corners: 9 of 9 and 113 of 113 cycles at ss_cold, 27 of 27 and 234 of 234 at ff_hot.
