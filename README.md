@@ -21,12 +21,12 @@ The three techniques of the design are in the first circuit:
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), with the SKY130 kit models, junction areas and estimated wire loads. Each was printed by `signoff sim signoff/lerbti.toml BENCH --corner CORNER` on the committed circuits, and the same benches run whole in CI through `signoff run`.
+Every figure below comes from the schematic (no layout is drawn yet), with the SKY130 kit models, junction areas and estimated wire loads. Each was printed by the whole `signoff run signoff/lerbti.toml` that `.ci/run` makes, in a fresh clone of these circuits, which ended SIGNOFF OPEN with only the rows of signoff/pending open. The sensor bench takes long time steps through its settle, so its counts can move by one between runs.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function (count slope, 0 to 20 mV) | at least 1.2 %/mV | 1.72 | 1.74 | 1.53 | sensor |
-| count (count against RING_OUT edges in the gate) | at most 1 count | 0 | 1 | 0 | sensor |
+| function (count slope, 0 to 20 mV) | at least 1.2 %/mV | 1.80 | 1.78 | 1.53 | sensor |
+| count (count against RING_OUT edges in the gate) | at most 1 count | 1 | 0 | 0 | sensor |
 | sensitivity (least local slope, 0 to 66 mV) | at least 1.2 %/mV | 1.69 | 1.75 | 1.47 | sens |
 | sensitivity_hot, stretch (at 100 C) | at least 2 %/mV | 1.52 | 1.67 | 1.47 | sens |
 | supply (1.8 V to 1.7 or 1.9 V) | at most 4 mV | 0.49 | 0.81 | 1.37 | supply |
@@ -36,7 +36,7 @@ Every figure below comes from the schematic (no layout is drawn yet), with the S
 | power_measure | at most 8 uW | 5.15 | | | power |
 | power_stress | at most 30 nW | 3.6 | | | power |
 
-The sensitivity_hot row is a stretch row and gates nothing. Its figure is the least slope at 100 C, which is the corner's own temperature at ff_hot. At tt the sensor reads 151 counts at 0 mV and 107 at 20 mV in a 16-cycle gate at code 28. The trim bench finds the target of 9.77 MHz at code 29.6 at tt and 27 C, and the MSB step sigma over the 20 samples is 0.22 LSB. The DUT sits at 8.7 UT of drain-source voltage at tt (sens bench). The power bench splits the 5.15 uW at tt into 252 nA from VSTR (replica, cascode bias and DUT), 100 nA of IBIAS, 429 nA in the trim reference, 187 nA in the ring bias and 1.35 uA on the ring and trigger rail.
+The sensitivity_hot row is a stretch row and gates nothing. Its figure is the least slope at 100 C, which is the corner's own temperature at ff_hot. At tt the sensor reads 152 counts at 0 mV and 106 at 20 mV in a 16-cycle gate at code 28. The trim bench finds the target of 9.77 MHz at code 29.6 at tt and 27 C, and the MSB step sigma over the 20 samples is 0.22 LSB. The DUT sits at 8.7 UT of drain-source voltage at tt (sens bench). The power bench splits the 5.15 uW at tt into 252 nA from VSTR (replica, cascode bias and DUT), 100 nA of IBIAS, 429 nA in the trim reference, 187 nA in the ring bias and 1.35 uA on the ring and trigger rail.
 
 The rows of the model, the readout, the controller bench and its flow, the layout and the calibration search are not built yet. They stand in signoff/pending with their reasons.
 
