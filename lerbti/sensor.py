@@ -1,4 +1,5 @@
 import shutil
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -33,18 +34,23 @@ def controller(corner, settle_log2=SETTLE_LOG2):
 
     lines = ["", "* CONTROLLER IN D_COSIM"]
     lines += [f"vc_{name} {name} 0 {level}" for name, level in levels.items()]
-    analog_in = [name for name in INPUTS]
     lines += [f".model to_logic adc_bridge(in_low={vdd * 0.5} in_high={vdd * 0.5})",
               f".model to_level dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)",
               '.model ctrl d_cosim simulation="ivlng" sim_args=["./lerbti_ctrl_cosim.vvp"]',
-              f"a_in [{' '.join(analog_in)}] [{' '.join('d_' + name for name in analog_in)}] to_logic",
+              f"a_in [{' '.join(INPUTS)}] [{' '.join('d_' + name for name in INPUTS)}] to_logic",
               f"a_ctrl [{' '.join('d_' + name for name in INPUTS)}] [{' '.join('q_' + name for name in OUTPUTS)}] ctrl",
               f"a_out [{' '.join('q_' + name for name in OUTPUTS)}] [{' '.join(OUTPUTS)}] to_level"]
     return lines
 
 
-frequencies = {}
-biases = {}
+@dataclass
+class Read:
+    count: int
+    edges: int
+    early_stress: int
+    frequency: float
+    iring: float = float("nan")
+    vbp: float = float("nan")
 
 
 def read(corner, paths, shift_mv, settle_log2=SETTLE_LOG2, probe_bias=False):
@@ -70,16 +76,15 @@ def read(corner, paths, shift_mv, settle_log2=SETTLE_LOG2, probe_bias=False):
         raise SystemExit(f"sensor: the read at {shift_mv} mV opened {len(opened)} and closed {len(closed)} gates")
     edges = measure.count_edges(time, data["v(ring_out)"], half, opened[0], closed[0])
     inside = [moment for moment in measure.crossings(time, data["v(ring_out)"], half, "rise") if opened[0] <= moment < closed[0]]
-    frequencies[tag] = (len(inside) - 1) / (inside[-1] - inside[0])
-    if probe_bias:
-        window = (time >= opened[0]) & (time < closed[0])
-        iring = data[bench.RING_DIODE.lstrip("@")] if bench.RING_DIODE.lstrip("@") in data else data[bench.RING_DIODE]
-        biases[tag] = (np.trapezoid(iring[window], time[window]) / (closed[0] - opened[0]),
-                       data["v(xcore.xtrim.vbp)"][np.searchsorted(time, opened[0])])
     done_at = measure.crossings(time, data["v(done)"], half, "rise")[0]
     stress_back = measure.crossings(time, data["v(stress)"], half, "rise")
-    early = int(any(opened[0] < moment < done_at for moment in stress_back))
-    return count, edges, early
+    result = Read(count, edges, int(any(opened[0] < moment < done_at for moment in stress_back)),
+                  (len(inside) - 1) / (inside[-1] - inside[0]))
+    if probe_bias:
+        window = (time >= opened[0]) & (time < closed[0])
+        result.iring = np.trapezoid(data[bench.RING_DIODE][window], time[window]) / (closed[0] - opened[0])
+        result.vbp = data["v(xcore.xtrim.vbp)"][np.searchsorted(time, opened[0])]
+    return result
 
 
 def copy_controller(corner):
@@ -92,24 +97,22 @@ def copy_controller(corner):
 def run(corner):
     copy_controller(corner)
     paths = bench.dut_paths(corner)
-    reads = [read(corner, paths, shift) for shift in SHIFTS_MV]
-    (count0, edges0, early0), (count1, edges1, early1) = reads
-    bench.print_figures(count_0mv=count0, edges_0mv=edges0, count_20mv=count1, edges_20mv=edges1,
-                        stress_before_done=early0 + early1,
-                        count_slope_pct_per_mv=measure.count_slope_pct_per_mv(count0, count1, SHIFTS_MV[1]),
-                        count_error=max(measure.count_error(count0, edges0), measure.count_error(count1, edges1)))
+    zero, shifted = [read(corner, paths, shift) for shift in SHIFTS_MV]
+    bench.print_figures(count_0mv=zero.count, edges_0mv=zero.edges, count_20mv=shifted.count, edges_20mv=shifted.edges,
+                        stress_before_done=zero.early_stress + shifted.early_stress,
+                        count_slope_pct_per_mv=measure.count_slope_pct_per_mv(zero.count, shifted.count, SHIFTS_MV[1]),
+                        count_error=max(measure.count_error(zero.count, zero.edges),
+                                        measure.count_error(shifted.count, shifted.edges)))
 
 
 def wake(corner):
     """First read after stress with the default settle against one after a settle of 2048 cycles."""
     copy_controller(corner)
     paths = bench.dut_paths(corner)
-    first, _, _ = read(corner, paths, 66.0, probe_bias=True)
-    settled, _, _ = read(corner, paths, 66.0, settle_log2=11, probe_bias=True)
-    (first_a, first_vbp), (settled_a, settled_vbp) = biases["read66mv_settle8"], biases["read66mv_settle11"]
-    first_hz, settled_hz = frequencies["read66mv_settle8"], frequencies["read66mv_settle11"]
-    bench.print_figures(count_default_settle=first, count_long_settle=settled,
-                        freq_mhz_default_settle=first_hz / 1e6, freq_mhz_long_settle=settled_hz / 1e6,
-                        iring_na_default_settle=first_a * 1e9, iring_na_long_settle=settled_a * 1e9,
-                        iring_error_pct=100 * abs(first_a / settled_a - 1),
-                        vbp_difference_mv=1000 * (first_vbp - settled_vbp))
+    first = read(corner, paths, 66.0, probe_bias=True)
+    settled = read(corner, paths, 66.0, settle_log2=11, probe_bias=True)
+    bench.print_figures(count_default_settle=first.count, count_long_settle=settled.count,
+                        freq_mhz_default_settle=first.frequency / 1e6, freq_mhz_long_settle=settled.frequency / 1e6,
+                        iring_na_default_settle=first.iring * 1e9, iring_na_long_settle=settled.iring * 1e9,
+                        iring_error_pct=100 * abs(first.iring / settled.iring - 1),
+                        vbp_difference_mv=1000 * (first.vbp - settled.vbp))
