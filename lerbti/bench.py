@@ -245,8 +245,8 @@ def ripple(corner):
     noisy = edges[edges > quiet_us * 1e-6 + 5 * period_us * 1e-6]
     if len(quiet) < 105 or len(noisy) < 101:
         raise SystemExit(f"ripple: too few ring cycles ({len(quiet)} quiet, {len(noisy)} with ripple)")
-    f_quiet = 100 / (quiet[104] - quiet[4])
-    f_ripple = 100 / (noisy[100] - noisy[0])
+    f_quiet = measure.edge_frequency(quiet[4:105])
+    f_ripple = measure.edge_frequency(noisy[:101])
     slope = measure.local_slopes([0.0, SLOPE_STEP_MV], [f_quiet, ring_frequency(corner, "slope", 20)])[0]
     print_figures(code=code, slope_pct_per_mv=slope, freq_mhz=f_quiet / 1e6,
                   shift_pct=100 * (f_ripple / f_quiet - 1), error_mv=measure.equivalent_shift_mv(f_quiet, f_ripple, slope))

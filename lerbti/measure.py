@@ -100,7 +100,17 @@ def frequency(t, v, level, cycles, skip=0):
     rises = crossings(t, v, level, "rise")
     if len(rises) < skip + cycles + 1:
         raise ValueError(f"{len(rises)} rising crossings, need {skip + cycles + 1}")
-    return cycles / (rises[skip + cycles] - rises[skip])
+    return edge_frequency(rises[skip:skip + cycles + 1])
+
+
+def edge_frequency(edges):
+    """Return the mean frequency over the whole periods between the first and the last edge."""
+    edges = _finite_array(edges, "edges")
+    if len(edges) < 2:
+        raise ValueError(f"{len(edges)} edges, need 2 or more")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edges are not increasing")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
 def count_edges(t, v, level, start, stop):

@@ -79,7 +79,7 @@ def read(corner, paths, shift_mv, settle_log2=SETTLE_LOG2, probe_bias=False):
     done_at = measure.crossings(time, data["v(done)"], half, "rise")[0]
     stress_back = measure.crossings(time, data["v(stress)"], half, "rise")
     result = Read(count, edges, int(any(opened[0] < moment < done_at for moment in stress_back)),
-                  (len(inside) - 1) / (inside[-1] - inside[0]))
+                  measure.edge_frequency(inside))
     if probe_bias:
         window = (time >= opened[0]) & (time < closed[0])
         result.iring = np.trapezoid(data[bench.RING_DIODE][window], time[window]) / (closed[0] - opened[0])

@@ -120,6 +120,17 @@ def test_frequency_needs_enough_rises():
         measure.frequency(t, v, 0.5, 1.5)
 
 
+def test_edge_frequency_over_whole_periods():
+    assert measure.edge_frequency([1e-6, 1.1e-6, 1.2e-6, 1.3e-6]) == pytest.approx(10e6, rel=1e-9)
+    assert measure.edge_frequency([0.0, 0.25e-6]) == pytest.approx(4e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("edges", [[], [1e-6], [1e-6, 1e-6], [2e-6, 1e-6], [1e-6, float("nan")]])
+def test_edge_frequency_refuses_bad_edges(edges):
+    with pytest.raises(ValueError):
+        measure.edge_frequency(edges)
+
+
 def test_count_edges_window():
     t, v = pulses([1e-6, 3e-6, 5e-6, 7e-6, 9e-6], 0.5e-6)
     assert measure.count_edges(t, v, 0.5, 3e-6, 7e-6) == 2
