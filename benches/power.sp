@@ -1,5 +1,5 @@
-* lerbti core power in measure and stress mode
-.include ../spice/lerbti_core.spice
+* lerbti core power in measure and stress mode, on the schematic with its wire loads
+.include lerbti_core_wired.spice
 
 * SUPPLIES
 vcore vdd_core 0 dc {vdd}
@@ -26,7 +26,7 @@ xbt4 trim_hi 0 0 vdd_drv vdd_drv trim4 sky130_fd_sc_hd__buf_2
 xbt5 trim_lo 0 0 vdd_drv vdd_drv trim5 sky130_fd_sc_hd__buf_2
 
 * CORE AND ITS LOAD
-xcore vdd_core 0 vstr ibias stress ring_en trim0 trim1 trim2 trim3 trim4 trim5 ring_out lerbti_core
+xcore vdd_core 0 vstr ibias stress ring_en trim0 trim1 trim2 trim3 trim4 trim5 ring_out lerbti_core_wired
 cwire ring_out 0 20f
 xclk ring_out 0 0 vdd_drv vdd_drv ring_clk sky130_fd_sc_hd__clkbuf_1
 

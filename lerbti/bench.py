@@ -1,16 +1,15 @@
 import math
 import os
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import measure, netlist, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
-CORE = ROOT / "spice" / "lerbti_core.spice"
+WIRED = ROOT / "benches" / "lerbti_core_wired.spice"
 BIAS = ROOT / "benches" / "lerbti_bias.spice"
 COSIM = ROOT / "build" / "lerbti_ctrl_cosim.vvp"
-TOP = "xcore vdd_core 0 vstr ibias stress ring_en trim0 trim1 trim2 trim3 trim4 trim5 ring_out lerbti_core"
+TOP_NODES = "xcore vdd_core 0 vstr ibias stress ring_en trim0 trim1 trim2 trim3 trim4 trim5 ring_out"
 DUT_NET = "dut_gate"
 RING_DIODE = "@m.xcore.xring.xmnb.msky130_fd_pr__nfet_01v8[id]"
 
@@ -18,6 +17,12 @@ TARGET_HZ = 40000 / 4096e-6  # 40,000 counts in a 4096-cycle gate of 1 MHz
 PROBE_CODES = (16, 28, 44)
 SLOPE_STEP_MV = 6.0
 STEP = "0.5n"
+
+# Ring runs stop at a fixed rising edge of RING_OUT: a few to start, then whole periods.
+SKIP = 4
+CYCLES = 12
+EDGES = SKIP + CYCLES + 1
+START_US = 0.2
 
 
 @dataclass
@@ -41,16 +46,45 @@ class Corner:
             raise SystemExit(f"bench: {missing} is not set; run it through signoff") from None
 
 
+@dataclass
+class Core:
+    """The core that a bench instantiates as xcore, and the files that define it."""
+    cell: str
+    includes: list
+    texts: list
+
+    @classmethod
+    def drawn(cls, corner):
+        """lerbti_core from $SIGNOFF_NETLIST alone: the extracted layout, or the schematic under --schematic."""
+        text = corner.netlist.read_text()
+        if "lerbti_core" not in netlist.parse([text]):
+            raise SystemExit(f"bench: {corner.netlist} defines no lerbti_core; list lerbti_core in the bench's cell")
+        return cls("lerbti_core", [corner.netlist], [text])
+
+    @classmethod
+    def wired(cls, corner):
+        """The schematic blocks from $SIGNOFF_NETLIST, joined with their estimated wire loads."""
+        texts = [corner.netlist.read_text(), WIRED.read_text()]
+        if "lerbti_core" in netlist.parse(texts[:1]):
+            raise SystemExit(f"bench: {corner.netlist} defines lerbti_core; this bench lists the five blocks")
+        return cls("lerbti_core_wired", [corner.netlist, WIRED], texts)
+
+    @property
+    def top(self):
+        return f"{TOP_NODES} {self.cell}"
+
+    def dut_paths(self):
+        return netlist.gate_devices(self.texts, self.top, DUT_NET)
+
+    def node(self, path):
+        return "xcore." + netlist.net_path(self.texts, self.cell, path)
+
+
 def stdcells():
     path = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     if not path.is_file():
         raise SystemExit(f"bench: no standard-cell netlist at {path}")
     return path
-
-
-def dut_paths(corner):
-    texts = [corner.netlist.read_text(), CORE.read_text()]
-    return netlist.gate_devices(texts, TOP, DUT_NET)
 
 
 def code_levels(code, volts):
@@ -61,21 +95,14 @@ def code_levels(code, volts):
 
 # DECK PIECES
 
-def fixture(corner, code, ring_en, stress="0", ripple="", driven=False):
+def fixture(corner, core, code, ring_en, stress="0", ripple="", rippled=("vcore", "vstr", "vdrv"), driven=False, edges=0):
     """Supplies, bias generator, drivers and the core, with RING_OUT loaded as in the macro."""
     vdd = corner.vdd
-    lines = [
-        f"* lerbti core bench at {corner.name}",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {CORE}",
-        f".include {stdcells()}",
-        "",
-        "* SUPPLIES",
-        f"vcore vdd_core {'ripple_node' if ripple else '0'} dc {vdd}",
-        f"vstr vstr {'ripple_node' if ripple else '0'} dc {vdd}",
-        f"vdrv vdd_drv {'ripple_node' if ripple else '0'} dc {vdd}",
-    ]
+    lines = [f"* lerbti core bench at {corner.name}", f".include {corner.header}"]
+    lines += [f".include {path}" for path in core.includes]
+    lines += [f".include {stdcells()}", "", "* SUPPLIES"]
+    for source, node in (("vcore", "vdd_core"), ("vstr", "vstr"), ("vdrv", "vdd_drv")):
+        lines.append(f"{source} {node} {'ripple_node' if ripple and source in rippled else '0'} dc {vdd}")
     if ripple:
         lines += [ripple]
 
@@ -100,11 +127,26 @@ def fixture(corner, code, ring_en, stress="0", ripple="", driven=False):
     lines += [
         "",
         "* CORE AND ITS LOAD",
-        TOP,
+        core.top,
         "cwire ring_out 0 20f",
         "xclk ring_out 0 0 vdd_drv vdd_drv ring_clk sky130_fd_sc_hd__clkbuf_1",
     ]
+    if edges:
+        lines += edge_counter(corner, edges)
     return lines
+
+
+def edge_counter(corner, edges):
+    """A divider that watches RING_OUT and rises at the given rising edge, so that a run can stop there."""
+    # d_fdiv counts from i_count and is high for counts 1..high_cycles, so it rises div_factor - 1 edges after start.
+    return ["", "* EDGE COUNTER, BENCH ONLY",
+            f".model edge_in adc_bridge(in_low={corner.vdd / 2} in_high={corner.vdd / 2})",
+            f".model edge_div d_fdiv(div_factor={edges + 1} high_cycles=1 i_count=2)",
+            ".model edge_out dac_bridge(out_low=0 out_high=1)",
+            "a_edge_in [ring_out] [edge_digital] edge_in",
+            "a_edge_div edge_digital edge_divided edge_div",
+            "a_edge_out [edge_divided] [edge_count] edge_out",
+            "redge_count edge_count 0 1meg"]
 
 
 def set_code(code, volts):
@@ -115,49 +157,56 @@ def set_supply(volts):
     return [f"alter {source} dc = {volts}" for source in ("vcore", "vstr", "vdrv")]
 
 
-def ring_run(tag, stop_us):
-    """One transient with the ring started at 0.2 us, its output written for the frequency."""
+def ring_run(tag, frequency_hz):
+    """One transient with the ring started at 0.2 us, ended by the edge counter, its output written for the frequency.
+
+    The stop time is only a bound for a ring that runs at a quarter of the frequency expected, so a stopped ring
+    leaves too few edges and fails the measurement.
+    """
     # Steps of 1 ns or more scatter single periods by several percent.
-    return [f"tran {STEP} {stop_us}u", f"wrdata {tag}.txt v(ring_out)"]
+    bound = START_US + 4 * EDGES / frequency_hz * 1e6
+    return [f"tran {STEP} {bound:.3f}u", f"wrdata {tag}.txt v(ring_out)"]
 
 
-def control(lines):
-    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *lines, ".endc", ".end"]
+def control(lines, edges=False):
+    stop = ["stop when v(edge_count) > 0.5"] if edges else []
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *stop, *lines, ".endc", ".end"]
 
 
-def simulate(corner, name, circuit, lines):
-    return ngspice.run("\n".join(circuit + control(lines)) + "\n", corner.folder, name)
+def simulate(corner, name, circuit, lines, edges=False):
+    return ngspice.run("\n".join(circuit + control(lines, edges)) + "\n", corner.folder, name)
 
 
-def ring_frequency(corner, tag, cycles, skip=4):
+def ring_frequency(corner, tag, cycles=CYCLES, skip=SKIP):
     data = measure.read_wrdata(corner.folder / f"{tag}.txt")
     time = data[next(iter(data))]
     return measure.frequency(time, data["v(ring_out)"], corner.vdd / 2, cycles, skip)
 
 
-def run_time_us(frequency_hz, cycles, skip=4, start_us=0.2):
-    return start_us + 1.3 * (cycles + skip + 1) / frequency_hz * 1e6
-
-
 # SHARED STEPS
 
-def probe(corner, codes=PROBE_CODES):
-    """DC ring current of every code, and the ring frequency at a few codes."""
-    circuit = fixture(corner, 28, f"pwl(0 0 0.2u 0 0.201u {corner.vdd})")
+def ring_probe(corner, core, codes=PROBE_CODES, currents=False):
+    """The ring frequency at a few codes, and on the schematic the DC ring current of every code."""
+    circuit = fixture(corner, core, 28, f"pwl(0 0 {START_US}u 0 {START_US + 0.001}u {corner.vdd})", edges=EDGES)
     lines = []
-    for code in range(64):
-        lines += set_code(code, corner.vdd) + ["op", f"let iring = {RING_DIODE}", f"echo iring_{code} = $&iring"]
+    if currents:
+        for code in range(64):
+            lines += set_code(code, corner.vdd) + ["op", f"let iring = {RING_DIODE}", f"echo iring_{code} = $&iring"]
     for code in codes:
-        lines += set_code(code, corner.vdd) + ring_run(f"probe{code}", 6)
-    log = simulate(corner, "probe", circuit, lines)
+        lines += set_code(code, corner.vdd) + ring_run(f"probe{code}", TARGET_HZ * code / 28)
+    log = simulate(corner, "probe", circuit, lines, edges=True)
     found = ngspice.values(log)
-    currents = [found[f"iring_{code}"] for code in range(64)]
-    freqs = [ring_frequency(corner, f"probe{code}", 12) for code in codes]
-    return currents, list(codes), freqs
+    freqs = [ring_frequency(corner, f"probe{code}") for code in codes]
+    return [found[f"iring_{code}"] for code in range(64)] if currents else None, freqs
 
 
 def nearest_code(codes, freqs):
     return int(round(measure.code_at_target(codes, freqs, TARGET_HZ)))
+
+
+def target_code(corner, core):
+    _, freqs = ring_probe(corner, core)
+    return nearest_code(PROBE_CODES, freqs), freqs
 
 
 def print_figures(**figures):
@@ -165,18 +214,32 @@ def print_figures(**figures):
         print(f"{name} = {value:.6g}")
 
 
+def ring_circuit(corner, core, code):
+    return fixture(corner, core, code, f"pwl(0 0 {START_US}u 0 {START_US + 0.001}u {corner.vdd})", edges=EDGES)
+
+
+def shift_runs(paths, shifts_mv, frequency_hz):
+    """Ring runs at each shift, each bounded for a slope of up to 3 %/mV from the zero-shift frequency."""
+    lines = []
+    for index, shift in enumerate(shifts_mv):
+        lines += netlist.delvto_lines(paths, shift / 1000)
+        lines += ring_run(f"shift{index}", frequency_hz * math.exp(-0.03 * shift))
+    return lines
+
+
 # BENCHES
 
 def trim(corner):
+    core = Core.wired(corner)
     # A mismatch sample serves only the step row, so it skips the ring runs of the range row.
     if os.environ.get("SIGNOFF_SEED"):
-        currents, _, _ = probe(corner, codes=())
+        currents, _ = ring_probe(corner, core, codes=(), currents=True)
         print_figures(min_step_lsb=measure.least_step_lsb(currents), msb_step_lsb=measure.step_lsb(currents, 31),
                       iring_code28_na=currents[28] * 1e9)
         return
-    currents, codes, freqs = probe(corner)
-    code = measure.code_at_target(codes, freqs, TARGET_HZ)
-    for probe_code, freq in zip(codes, freqs):
+    currents, freqs = ring_probe(corner, core, currents=True)
+    code = measure.code_at_target(PROBE_CODES, freqs, TARGET_HZ)
+    for probe_code, freq in zip(PROBE_CODES, freqs):
         print_figures(**{f"freq_mhz_code{probe_code}": freq / 1e6})
     print_figures(code_at_target=code, spare_codes=measure.spare_codes(code),
                   min_step_lsb=measure.least_step_lsb(currents), msb_step_lsb=measure.step_lsb(currents, 31),
@@ -184,88 +247,103 @@ def trim(corner):
 
 
 def sens(corner):
-    paths = dut_paths(corner)
-    shifts = [6.0 * step for step in range(12)]
-    circuit = fixture(corner, 28, f"pwl(0 0 0.2u 0 0.201u {corner.vdd})")
+    core = Core.drawn(corner)
+    code, freqs = target_code(corner, core)
+    paths = core.dut_paths()
+    shifts = [SLOPE_STEP_MV * step for step in range(12)]
     lines = netlist.delvto_save(paths)
-    lines += ["op", "let vds = v(xcore.xsense.dut_d) - v(vstr)", "echo dut_vds = $&vds"]
-    for index, shift in enumerate(shifts):
-        stop = run_time_us(0.7 * TARGET_HZ * math.exp(-0.024 * shift), 20)
-        lines += netlist.delvto_lines(paths, shift / 1000) + ring_run(f"shift{index}", f"{stop:.2f}")
-    log = simulate(corner, "sens", circuit, lines)
-    freqs = [ring_frequency(corner, f"shift{index}", 20) for index in range(len(shifts))]
+    lines += ["op", f"let vds = v({core.node('xsense.dut_d')}) - v(vstr)", "echo dut_vds = $&vds"]
+    lines += shift_runs(paths, shifts, TARGET_HZ)
+    log = simulate(corner, "sens", ring_circuit(corner, core, code), lines, edges=True)
+    freqs = [ring_frequency(corner, f"shift{index}") for index in range(len(shifts))]
     slopes = measure.local_slopes(shifts, freqs)
     thermal = 8.617333e-5 * (corner.temp + 273.15)
     vds = abs(ngspice.values(log)["dut_vds"])
-    print_figures(freq_mhz_0mv=freqs[0] / 1e6, freq_mhz_66mv=freqs[-1] / 1e6,
+    print_figures(code=code, freq_mhz_0mv=freqs[0] / 1e6, freq_mhz_66mv=freqs[-1] / 1e6,
                   dut_vds_over_ut=vds / thermal, max_pct_per_mv=max(slopes), min_pct_per_mv=min(slopes))
 
 
+def core_slope(corner):
+    """The drawn core alone: frequency drop from 0 to 20 mV at the code nearest the target."""
+    core = Core.drawn(corner)
+    code, _ = target_code(corner, core)
+    paths = core.dut_paths()
+    lines = netlist.delvto_save(paths) + shift_runs(paths, [0.0, 20.0], TARGET_HZ)
+    simulate(corner, "core", ring_circuit(corner, core, code), lines, edges=True)
+    freqs = [ring_frequency(corner, f"shift{index}") for index in range(2)]
+    print_figures(code=code, freq_mhz_0mv=freqs[0] / 1e6, freq_mhz_20mv=freqs[1] / 1e6,
+                  slope_pct_per_mv=measure.local_slopes([0.0, 20.0], freqs)[0])
+
+
 def supply(corner):
-    currents, codes, freqs = probe(corner)
-    code = nearest_code(codes, freqs)
-    paths = dut_paths(corner)
-    circuit = fixture(corner, code, f"pwl(0 0 0.2u 0 0.201u {corner.vdd})")
-    stop = run_time_us(TARGET_HZ * 0.6, 20)
+    core = Core.drawn(corner)
+    code, _ = target_code(corner, core)
+    paths = core.dut_paths()
     lines = netlist.delvto_save(paths)
-    runs = {}
     for volts in (1.8, 1.7, 1.9):
-        lines += set_supply(volts) + set_code(code, volts) + ring_run(f"supply{volts}", f"{stop:.2f}")
+        lines += set_supply(volts) + set_code(code, volts) + ring_run(f"supply{volts}", TARGET_HZ)
     lines += set_supply(1.8) + set_code(code, 1.8) + netlist.delvto_lines(paths, SLOPE_STEP_MV / 1000)
-    lines += ring_run("slope", f"{stop:.2f}")
-    simulate(corner, "supply", circuit, lines)
-    for volts in (1.8, 1.7, 1.9):
-        runs[volts] = ring_frequency(corner, f"supply{volts}", 20)
-    slope = measure.local_slopes([0.0, SLOPE_STEP_MV], [runs[1.8], ring_frequency(corner, "slope", 20)])[0]
+    lines += ring_run("slope", TARGET_HZ)
+    simulate(corner, "supply", ring_circuit(corner, core, code), lines, edges=True)
+    runs = {volts: ring_frequency(corner, f"supply{volts}") for volts in (1.8, 1.7, 1.9)}
+    slope = measure.local_slopes([0.0, SLOPE_STEP_MV], [runs[1.8], ring_frequency(corner, "slope")])[0]
     errors = [measure.equivalent_shift_mv(runs[1.8], runs[volts], slope) for volts in (1.7, 1.9)]
     print_figures(code=code, slope_pct_per_mv=slope, freq_mhz_1v8=runs[1.8] / 1e6,
                   error_mv_1v7=errors[0], error_mv_1v9=errors[1], error_mv=max(errors))
 
 
-def ripple(corner):
-    currents, codes, freqs = probe(corner)
-    code = nearest_code(codes, freqs)
-    paths = dut_paths(corner)
+RIPPLED = {"both": ("vcore", "vstr", "vdrv"), "vdd": ("vcore", "vdrv"), "vstr": ("vstr",)}
+
+
+def ripple(corner, rails="both"):
+    core = Core.wired(corner)
+    code, _ = target_code(corner, core)
+    paths = core.dut_paths()
     period_us = 1e6 / (TARGET_HZ * 0.6)
-    quiet_us = 0.2 + 106 * period_us
+    quiet_us = START_US + 106 * period_us
     stop = quiet_us + 106 * period_us
     wave = (f"vripple ripple_node ripple_step pulse(0 50m {quiet_us:.3f}u 1n 1n 24n 50n)\n"
             f"vstep ripple_step 0 pwl(0 0 {quiet_us:.3f}u 0 {quiet_us + 0.001:.3f}u -25m)")
-    circuit = fixture(corner, code, f"pwl(0 0 0.2u 0 0.201u {corner.vdd})", ripple=wave)
+    circuit = fixture(corner, core, code, f"pwl(0 0 {START_US}u 0 {START_US + 0.001}u {corner.vdd})",
+                      ripple=wave, rippled=RIPPLED[rails], edges=EDGES)
+    # The ripple run is long and counted by its own edges, so the edge stop is set only for the slope run after it.
     lines = netlist.delvto_save(paths)
     lines += [f"tran {STEP} {stop:.2f}u", "wrdata ripple.txt v(ring_out)"]
     lines += ["alter @vripple[pulse] = [ 0 0 0 1e-9 1e-9 24e-9 50e-9 ]", "alter @vstep[pwl] = [ 0 0 1 0 ]"]
-    lines += netlist.delvto_lines(paths, SLOPE_STEP_MV / 1000) + ring_run("slope", f"{0.2 + 30 * period_us:.2f}")
-    simulate(corner, "ripple", circuit, lines)
+    lines += ["stop when v(edge_count) > 0.5"]
+    lines += netlist.delvto_lines(paths, SLOPE_STEP_MV / 1000) + ring_run("slope", TARGET_HZ)
+    simulate(corner, f"ripple_{rails}", circuit, lines)
 
     data = measure.read_wrdata(corner.folder / "ripple.txt")
     time, out = data[next(iter(data))], data["v(ring_out)"]
     edges = measure.crossings(time, out, corner.vdd / 2, "rise")
-    quiet = edges[(edges > 0.2e-6) & (edges < quiet_us * 1e-6)]
+    quiet = edges[(edges > START_US * 1e-6) & (edges < quiet_us * 1e-6)]
     noisy = edges[edges > quiet_us * 1e-6 + 5 * period_us * 1e-6]
     if len(quiet) < 105 or len(noisy) < 101:
         raise SystemExit(f"ripple: too few ring cycles ({len(quiet)} quiet, {len(noisy)} with ripple)")
     f_quiet = measure.edge_frequency(quiet[4:105])
     f_ripple = measure.edge_frequency(noisy[:101])
-    slope = measure.local_slopes([0.0, SLOPE_STEP_MV], [f_quiet, ring_frequency(corner, "slope", 20)])[0]
+    slope = measure.local_slopes([0.0, SLOPE_STEP_MV], [f_quiet, ring_frequency(corner, "slope")])[0]
     print_figures(code=code, slope_pct_per_mv=slope, freq_mhz=f_quiet / 1e6,
                   shift_pct=100 * (f_ripple / f_quiet - 1), error_mv=measure.equivalent_shift_mv(f_quiet, f_ripple, slope))
 
 
 def trigger(corner):
     """Ring cycles against trigger toggles at the least and the most ring current."""
-    paths = dut_paths(corner)
+    core = Core.wired(corner)
+    paths = core.dut_paths()
+    tap = core.node("ring_node")
     cases = {"least": (16, 66.0), "most": (63, 0.0)}
-    circuit = fixture(corner, 16, f"pwl(0 0 0.2u 0 0.201u {corner.vdd})")
+    circuit = fixture(corner, core, 16, f"pwl(0 0 {START_US}u 0 {START_US + 0.001}u {corner.vdd})", edges=3 * EDGES)
     lines = netlist.delvto_save(paths)
     for name, (code, shift) in cases.items():
         lines += set_code(code, corner.vdd) + netlist.delvto_lines(paths, shift / 1000)
-        lines += [f"tran {STEP} 12u", f"wrdata {name}.txt v(ring_out) v(xcore.ring_node)"]
-    simulate(corner, "trigger", circuit, lines)
+        lines += [f"tran {STEP} 40u", f"wrdata {name}.txt v(ring_out) v({tap})"]
+    simulate(corner, "trigger", circuit, lines, edges=True)
     for name in cases:
         data = measure.read_wrdata(corner.folder / f"{name}.txt")
         time = data[next(iter(data))]
-        node = data["v(xcore.ring_node)"]
+        node = data[f"v({tap})"]
         late = node[time > time[-1] / 3]
         # The ring tap swings from VDD down to about one volt only, so cross it at the middle of its own swing.
         ring = measure.crossings(time, node, (late.max() + late.min()) / 2, "fall")
@@ -279,17 +357,9 @@ def trigger(corner):
                          f"toggles_per_cycle_{name}": edges / cycles})
 
 
-BENCHES = {"trim": trim, "sens": sens, "supply": supply, "ripple": ripple, "trigger": trigger}
-
-
-def main(argv):
-    from . import sensor
-
-    benches = BENCHES | {"sensor": sensor.run, "wake": sensor.wake}
-    if len(argv) != 2 or argv[1] not in benches:
-        raise SystemExit(f"usage: python3 -m lerbti.bench {{{'|'.join(benches)}}}")
-    benches[argv[1]](Corner.from_environment())
-
-
-if __name__ == "__main__":
-    main(sys.argv)
+def mismatch(corner):
+    """Ring frequency at code 28 and the code at the target, for one mismatch sample."""
+    core = Core.wired(corner)
+    codes = (28, 32)
+    _, freqs = ring_probe(corner, core, codes=codes)
+    print_figures(freq_mhz_code28=freqs[0] / 1e6, code_at_target=measure.code_at_target(codes, freqs, TARGET_HZ))

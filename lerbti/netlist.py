@@ -197,3 +197,39 @@ def delvto_lines(paths, shift_volts):
     sign = "-" if shift >= 0 else "+"
     return [f"alter @{path}[delvto] = $dvt_base_{index} {sign} {abs(shift):.6f}"
             for index, path in enumerate(paths)]
+
+
+# PROBE NAMES
+
+def net_path(texts, cell, path):
+    """Return the ngspice name below an instance of cell for a net given as instance.net.
+
+    A hierarchical cell keeps the dotted name. An extracted cell is flat, with the
+    schematic's dotted names joined by underscores.
+    """
+    subckts = parse(texts)
+    top = subckts.get(cell.lower())
+    if top is None:
+        raise ValueError(f"subckt {cell} is not defined")
+    words = path.lower().split(".")
+    flat = "_".join(words)
+
+    current, found = top, []
+    for word in words[:-1]:
+        instance = next((one for one in current.instances if one.name == word), None)
+        if instance is None:
+            break
+        current = subckts.get(instance.cell)
+        if current is None:
+            raise ValueError(f"subckt {instance.cell} of {word} is not defined")
+        found.append(word)
+    else:
+        if words[-1] in current.nets():
+            return ".".join(words)
+        raise ValueError(f"net {path} does not exist in {cell}")
+
+    if found:
+        raise ValueError(f"{'.'.join(found)} exists in {cell} but {path} does not")
+    if flat in top.nets():
+        return flat
+    raise ValueError(f"net {path} does not exist in {cell}, neither as {path} nor as {flat}")

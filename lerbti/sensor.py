@@ -53,10 +53,10 @@ class Read:
     vbp: float = float("nan")
 
 
-def read(corner, paths, shift_mv, settle_log2=SETTLE_LOG2, probe_bias=False):
+def read(corner, core, paths, shift_mv, settle_log2=SETTLE_LOG2, probe_bias=False):
     tag = f"read{int(shift_mv)}mv_settle{settle_log2}"
     stop = STOP_US - 2 ** SETTLE_LOG2 + 2 ** settle_log2
-    circuit = bench.fixture(corner, CODE, "", driven=True) + controller(corner, settle_log2)
+    circuit = bench.fixture(corner, core, CODE, "", driven=True) + controller(corner, settle_log2)
     lines = netlist.delvto_save(paths) + netlist.delvto_lines(paths, shift_mv / 1000)
     lines += [f"save all {bench.RING_DIODE}"] * probe_bias
     lines += [f"tran 1n {stop}u 0 100n",
@@ -96,8 +96,9 @@ def copy_controller(corner):
 
 def run(corner):
     copy_controller(corner)
-    paths = bench.dut_paths(corner)
-    zero, shifted = [read(corner, paths, shift) for shift in SHIFTS_MV]
+    core = bench.Core.wired(corner)
+    paths = core.dut_paths()
+    zero, shifted = [read(corner, core, paths, shift) for shift in SHIFTS_MV]
     bench.print_figures(count_0mv=zero.count, edges_0mv=zero.edges, count_20mv=shifted.count, edges_20mv=shifted.edges,
                         stress_before_done=zero.early_stress + shifted.early_stress,
                         count_slope_pct_per_mv=measure.count_slope_pct_per_mv(zero.count, shifted.count, SHIFTS_MV[1]),
@@ -108,9 +109,10 @@ def run(corner):
 def wake(corner):
     """First read after stress with the default settle against one after a settle of 2048 cycles."""
     copy_controller(corner)
-    paths = bench.dut_paths(corner)
-    first = read(corner, paths, 66.0, probe_bias=True)
-    settled = read(corner, paths, 66.0, settle_log2=11, probe_bias=True)
+    core = bench.Core.wired(corner)
+    paths = core.dut_paths()
+    first = read(corner, core, paths, 66.0, probe_bias=True)
+    settled = read(corner, core, paths, 66.0, settle_log2=11, probe_bias=True)
     bench.print_figures(count_default_settle=first.count, count_long_settle=settled.count,
                         freq_mhz_default_settle=first.frequency / 1e6, freq_mhz_long_settle=settled.frequency / 1e6,
                         iring_na_default_settle=first.iring * 1e9, iring_na_long_settle=settled.iring * 1e9,

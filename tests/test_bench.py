@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from lerbti import bench, sensor
@@ -24,5 +26,18 @@ def test_cosim_vectors_list_the_highest_bit_first():
     assert sensor.OUTPUTS.index("count0") == 27 - 8
 
 
-def test_run_time_covers_the_cycles_asked_for():
-    assert bench.run_time_us(10e6, 20, skip=4, start_us=0.2) > 0.2 + 25 * 0.1
+def test_ring_run_bound_allows_a_ring_at_a_quarter_of_its_frequency():
+    tran, write = bench.ring_run("probe28", 10e6)
+    stop_us = float(tran.split()[2].rstrip("u"))
+    assert stop_us == pytest.approx(bench.START_US + 4 * bench.EDGES * 0.1, rel=1e-3)
+    assert write == "wrdata probe28.txt v(ring_out)"
+
+
+def test_dispatch_lists_every_bench_of_the_configuration():
+    import tomllib
+    from lerbti.__main__ import BENCHES
+
+    root = Path(__file__).resolve().parents[1]
+    config = tomllib.loads((root / "signoff" / "lerbti.toml").read_text())
+    commands = [entry["command"].split()[-1] for entry in config["bench"] if "command" in entry]
+    assert commands and all(name in BENCHES for name in commands)
