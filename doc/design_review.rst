@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, and a second set of cases was worked through the
-plan and the specification later. Each row gives the failing case, its severity, the fix taken, and
+plan and the specification later. A third reading (R13 to R17) took the measured schematic figures
+into the plan for the drawn core, the model, the readout and the controller's flow. Each row gives the failing case, its severity, the fix taken, and
 the run or test that covers it. Figures come from the schematic unless a row says otherwise.
 
 .. list-table::
@@ -76,9 +77,11 @@ the run or test that covers it. Figures come from the schematic unless a row say
    * - R11
      - DUT to replica offset reads as a temperature error after a 27 C calibration.
      - Medium
-     - DUT and replica are 32 um2 each (sigma 1.0 mV from the kit's mismatch model). Common centroid
-       waits for the layout.
-     - Row readout_zero (pending, model not built)
+     - DUT and replica are 32 um2 each (sigma 1.0 mV from the kit's mismatch model), drawn as
+       interleaved single fingers in a common-centroid row with a dummy at each end.
+     - Row offset_zero (bench offset, 20 fixed seeds: the zero error at 0 and 100 C that the mismatch
+       of DUT, replica and mirrors leaves after a 27 C calibration, at most 1.5 mV); row readout_zero
+       is pending until the model exists
    * - R12
      - The cascode bias leaves the DUT in triode, so the slope falls below the sensitivity row.
      - High
@@ -109,3 +112,56 @@ the run or test that covers it. Figures come from the schematic unless a row say
      - Bench ripple is a command bench that selects the code nearest the target at each corner and
        divides by the slope it measures there.
      - Row ripple at every corner
+   * - R13
+     - One typical K(T)/K(27 C) in the conversion reads +3.4 mV at ss_cold and -4.0 mV at ff_hot at
+       100 C, because the ring's temperature drift at a frozen code depends on the process.
+     - High
+     - The conversion takes K(T)/K(27 C), n(T) and alpha as smooth functions of the calibrated code,
+       fitted at tt, sf and fs only.
+     - Row readout_zero, pending: the model and the conversion are not built yet
+   * - R14
+     - With the core drawn, the benches still include the schematic core, so a layout key changes
+       nothing, and the DUT finder stops on two definitions of lerbti_core.
+     - High
+     - sens, supply and core take lerbti_core from $SIGNOFF_NETLIST alone and refuse a netlist
+       without it. Inner nets are probed by a name that follows the netlist's form (xsense.dut_d in
+       the schematic, xsense_dut_d once extracted). Benches held on the schematic instantiate
+       lerbti_core_wired, which keeps the estimated wire loads apart from the schematic that the
+       layout is compared with.
+     - tests/test_core.py on the extracted-style netlist tests/cases/extracted_core.spice; the netlist
+       of each row is named in the README's results table
+   * - R15
+     - CI runs past 30 minutes and one extracted sens run past 10 minutes, because every ring run is
+       sized for 25 cycles at 0.7 of the target with 30 % margin.
+     - Medium
+     - Every free ring run ends at the 17th rising edge of RING_OUT (4 to start, 12 whole periods),
+       counted by a divider in the bench that stops the transient. Its stop time is only a bound at a
+       quarter of the expected frequency.
+     - tests/test_core.py (the counter stops a run at a known edge); bench times and the CPU budget
+       in doc/design_notes.md; the wall time that .ci/run prints
+   * - R16
+     - The stock flow stops on CORNERS = slow fast, since the platform defines no slow or fast
+       Liberty files, and it has no derate.
+     - High
+     - flow/run.sh sets SLOW_LIB_FILES and FAST_LIB_FILES, and the SDC applies the 5 % derate.
+     - Rows flow_setup_slack and flow_hold_slack, pending: the controller is not hardened yet
+   * - R17
+     - One exponential of a single n misses the transistors by 5.6 % at 20 mV, as the DUT leaves
+       moderate inversion, and IBIAS in place of the fitted IDUT is 3.6 % low.
+     - High
+     - The model takes I0(T) from the sense fit and follows the fitted curvature of ln IDUT.
+     - Row model_agreement, pending: the model is not built yet
+   * - C5
+     - The sens bench runs at code 28 at every corner, while a fielded die runs at its calibrated code
+       (21 at ff_hot and 38 at ss_cold), so the slope is judged at the wrong current.
+     - Medium
+     - sens first finds the code nearest the target from three probe runs, as supply and ripple do,
+       and sweeps the shift at that code.
+     - Row sensitivity, with the code printed beside it at each corner
+   * - C6
+     - lerbti/bench.py and lerbti/sensor.py import each other, because the command dispatch sits in
+       bench.py.
+     - Low
+     - The dispatch has a module of its own (python3 -m lerbti BENCH).
+     - tests/test_bench.py checks that every command of the configuration has a bench
+

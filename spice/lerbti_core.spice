@@ -10,6 +10,6 @@
 XMUX VDD VSS VSTR STRESS VG DUT_GATE STRESS_H STRESS_HB lerbti_mux
 XSENSE VDD VSS VSTR IBIAS STRESS STRESS_HB VG DUT_GATE IDUT lerbti_sense
 XTRIM VDD VSS STRESS IDUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VBN lerbti_trim
-XRING VDD VSS RING_EN VBN VRING RING_NODE lerbti_ring
+XRING VDD VSS RING_EN VBN VRING RING_N0 RING_N1 RING_N2 RING_N3 RING_NODE lerbti_ring
 XTRIG VDD VSS VRING VBN RING_EN RING_NODE RING_OUT lerbti_trigger
 .ends lerbti_core
