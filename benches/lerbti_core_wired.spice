@@ -7,16 +7,16 @@ XTRIM VDD VSS STRESS IDUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VBN lerbti_trim
 XRING VDD VSS RING_EN VBN VRING RING_N0 RING_N1 RING_N2 RING_N3 RING_NODE lerbti_ring
 XTRIG VDD VSS VRING VBN RING_EN RING_NODE RING_OUT lerbti_trigger
 
-* WIRE LOADS BETWEEN BLOCKS
-CW_VG VG VSS 5f $ mux to sense, 25 um of met1
-CW_DG DUT_GATE VSS 5f
-CW_SH STRESS_HB VSS 5f
-CW_IDUT IDUT VSS 6f $ sense to trim, 30 um
-CW_VBN VBN VSS 8f $ trim to ring and trigger, 40 um
+* WIRE LOADS, ROUNDED FROM THE DRAWN CORE'S EXTRACTION AT TT
+CW_VG VG VSS 44f
+CW_DG DUT_GATE VSS 18f
+CW_SH STRESS_HB VSS 15f
+CW_IDUT IDUT VSS 60f
+CW_VBN VBN VSS 30f
 CW_VRING VRING VSS 6f
-CW_N0 RING_N0 VSS 2.7f $ ring stage nodes, 5 um of metal2 and the stage's own wiring
-CW_N1 RING_N1 VSS 2.7f
-CW_N2 RING_N2 VSS 2.7f
-CW_N3 RING_N3 VSS 2.7f
-CW_NODE RING_NODE VSS 3.3f $ last stage node with the trigger tap
+CW_N0 RING_N0 VSS 2.0f $ ring stage nodes, the stage's only load
+CW_N1 RING_N1 VSS 1.8f
+CW_N2 RING_N2 VSS 1.8f
+CW_N3 RING_N3 VSS 2.0f
+CW_NODE RING_NODE VSS 2.5f $ last stage node with the trigger tap
 .ends lerbti_core_wired

@@ -20,8 +20,8 @@ xbs stress_in 0 0 vdd_drv vdd_drv stress sky130_fd_sc_hd__buf_2
 xbe ring_en_in 0 0 vdd_drv vdd_drv ring_en sky130_fd_sc_hd__buf_2
 xbt0 trim_lo 0 0 vdd_drv vdd_drv trim0 sky130_fd_sc_hd__buf_2
 xbt1 trim_lo 0 0 vdd_drv vdd_drv trim1 sky130_fd_sc_hd__buf_2
-xbt2 trim_hi 0 0 vdd_drv vdd_drv trim2 sky130_fd_sc_hd__buf_2
-xbt3 trim_hi 0 0 vdd_drv vdd_drv trim3 sky130_fd_sc_hd__buf_2
+xbt2 trim_lo 0 0 vdd_drv vdd_drv trim2 sky130_fd_sc_hd__buf_2
+xbt3 trim_lo 0 0 vdd_drv vdd_drv trim3 sky130_fd_sc_hd__buf_2
 xbt4 trim_hi 0 0 vdd_drv vdd_drv trim4 sky130_fd_sc_hd__buf_2
 xbt5 trim_lo 0 0 vdd_drv vdd_drv trim5 sky130_fd_sc_hd__buf_2
 

@@ -6,7 +6,7 @@ import numpy as np
 
 from . import bench, measure, netlist, ngspice
 
-CODE = 28
+CODE = 16
 TEMPS_C = (27.0, 0.0, 100.0)
 
 
