@@ -12,11 +12,11 @@ CW_VG VG VSS 44f
 CW_DG DUT_GATE VSS 18f
 CW_SH STRESS_HB VSS 15f
 CW_IDUT IDUT VSS 60f
-CW_VBN VBN VSS 30f
+CW_VBN VBN VSS 31f
 CW_VRING VRING VSS 6f
-CW_N0 RING_N0 VSS 2.0f $ ring stage nodes, the stage's only load
-CW_N1 RING_N1 VSS 1.8f
-CW_N2 RING_N2 VSS 1.8f
-CW_N3 RING_N3 VSS 2.0f
-CW_NODE RING_NODE VSS 2.5f $ last stage node with the trigger tap
+CW_N0 RING_N0 VSS 2.7f $ ring stage nodes, beside their MIM
+CW_N1 RING_N1 VSS 2.6f
+CW_N2 RING_N2 VSS 2.5f
+CW_N3 RING_N3 VSS 2.7f
+CW_NODE RING_NODE VSS 3.2f $ last stage node with the trigger tap
 .ends lerbti_core_wired

@@ -22,8 +22,8 @@ xbt0 trim_lo 0 0 vdd_drv vdd_drv trim0 sky130_fd_sc_hd__buf_2
 xbt1 trim_lo 0 0 vdd_drv vdd_drv trim1 sky130_fd_sc_hd__buf_2
 xbt2 trim_lo 0 0 vdd_drv vdd_drv trim2 sky130_fd_sc_hd__buf_2
 xbt3 trim_lo 0 0 vdd_drv vdd_drv trim3 sky130_fd_sc_hd__buf_2
-xbt4 trim_hi 0 0 vdd_drv vdd_drv trim4 sky130_fd_sc_hd__buf_2
-xbt5 trim_lo 0 0 vdd_drv vdd_drv trim5 sky130_fd_sc_hd__buf_2
+xbt4 trim_lo 0 0 vdd_drv vdd_drv trim4 sky130_fd_sc_hd__buf_2
+xbt5 trim_hi 0 0 vdd_drv vdd_drv trim5 sky130_fd_sc_hd__buf_2
 
 * CORE AND ITS LOAD
 xcore vdd_core 0 vstr ibias stress ring_en trim0 trim1 trim2 trim3 trim4 trim5 ring_out lerbti_core_wired

@@ -1140,6 +1140,19 @@ proc ring_ground {x} {
     rect via2 [expr {$x - 0.14}] 0.1 [expr {$x + 0.14}] 0.38
 }
 
+# Node load: a 1 um MIM, the rule's least, painted by hand under the kit generator's
+# 2 um floor. Its top plate rises on metal4 to a stack at the foot of the output
+# finger; that stack sits clear of every plate, as capm.11 and capm.2b ask.
+proc ring_load {x} {
+    set y [ring_level plate]
+    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.2}] [expr {$x + 1.38}] [expr {$y + 1.35}]
+    rect mimcap [expr {$x + 0.03}] $y [expr {$x + 1.03}] [expr {$y + 1.0}]
+    rect mimcapcontact [expr {$x + 0.23}] [expr {$y + 0.2}] [expr {$x + 0.83}] [expr {$y + 0.8}]
+    rect metal4 [expr {$x + 0.225}] [expr {$y + 0.195}] [expr {$x + 0.835}] [expr {$y + 0.805}]
+    rect metal4 [expr {$x + 0.44}] [expr {$y + 0.805}] [expr {$x + 0.77}] [expr {[ring_level island] + 0.165}]
+    ring_stack [expr {$x + 0.605}] [ring_level island]
+}
+
 # RING STAGE
 
 # One stage with its gates on x = 0. The enable stage moves its starver left
@@ -1151,6 +1164,7 @@ proc ring_stage {cell enable} {
     ring_pair $cell XP XN 0 0.42 0.42 0
     ring_vring -0.335 $out -0.105
     rect metal1 -0.335 [ring_level strip] -0.105 [ring_level out_low]
+    ring_load 0
 
     if {!$enable} {
         ring_starver $cell XS 1 -0.7 right
@@ -1305,8 +1319,14 @@ proc draw_ring_row {} {
     ring_tap c [expr {$c1 + 0.605}]
     ring_tap c $c0
 
+    # plate sheet
+    rect metal3 [expr {$c0 - 0.17}] 0 [expr {$c4 + 1.38}] [expr {[ring_level plate] + 1.35}]
+    foreach c [list $c0 $c1 $c2 $c3] {
+        ring_ground [expr {$c + 1.6}]
+    }
+
     # BIAS
-    ring_starver $row XMNB 1 [expr {$diode - 0.7}] right
+    ring_starver $row XMNB 0.8 [expr {$diode - 0.5}] right
     rect metal1 [expr {$diode + 0.3}] 3.07 [expr {$diode + 0.69}] [ring_level strip]
     rect metal1 [expr {$diode + 0.46}] 3.02 [expr {$diode + 0.69}] [ring_level strip]
 

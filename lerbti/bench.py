@@ -14,8 +14,8 @@ DUT_NET = "dut_gate"
 RING_DIODE = "@m.xcore.xring.xmnb.msky130_fd_pr__nfet_01v8[id]"
 
 TARGET_HZ = 40000 / 4096e-6  # 40,000 counts in a 4096-cycle gate of 1 MHz
-PROBE_CODES = (8, 16, 32)
-TYPICAL_CODE = 16  # code at the target at tt and 27 C, on the drawn core
+PROBE_CODES = (16, 32, 56)
+TYPICAL_CODE = 32  # code at the target at tt and 27 C, on the drawn core
 SLOPE_STEP_MV = 6.0
 STEP = "0.5n"
 
@@ -334,8 +334,8 @@ def trigger(corner):
     core = Core.wired(corner)
     paths = core.dut_paths()
     tap = core.node("ring_node")
-    cases = {"least": (8, 66.0), "most": (63, 0.0)}
-    circuit = fixture(corner, core, 8, f"pwl(0 0 {START_US}u 0 {START_US + 0.001}u {corner.vdd})", edges=3 * EDGES)
+    cases = {"least": (16, 66.0), "most": (63, 0.0)}
+    circuit = fixture(corner, core, 16, f"pwl(0 0 {START_US}u 0 {START_US + 0.001}u {corner.vdd})", edges=3 * EDGES)
     lines = netlist.delvto_save(paths)
     for name, (code, shift) in cases.items():
         lines += set_code(code, corner.vdd) + netlist.delvto_lines(paths, shift / 1000)
@@ -359,9 +359,9 @@ def trigger(corner):
 
 
 def mismatch(corner):
-    """Ring frequency at codes 16 and 28 and the code at the target, for one mismatch sample."""
+    """Ring frequency at code 28 and at the typical code, and the code at the target, for one mismatch sample."""
     core = Core.wired(corner)
-    codes = (TYPICAL_CODE, 28)
+    codes = (28, TYPICAL_CODE)
     _, freqs = ring_probe(corner, core, codes=codes)
-    print_figures(freq_mhz_code16=freqs[0] / 1e6, freq_mhz_code28=freqs[1] / 1e6,
+    print_figures(freq_mhz_code28=freqs[0] / 1e6, freq_mhz_typical_code=freqs[1] / 1e6,
                   code_at_target=measure.code_at_target(codes, freqs, TARGET_HZ))

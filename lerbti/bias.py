@@ -6,7 +6,7 @@ import numpy as np
 
 from . import bench, measure, netlist, ngspice
 
-CODE = 16
+CODE = bench.TYPICAL_CODE
 TEMPS_C = (27.0, 0.0, 100.0)
 
 

@@ -6,7 +6,7 @@ import numpy as np
 from . import bench, measure, netlist
 
 SHIFTS_MV = (0.0, 20.0)
-CODE = 16
+CODE = bench.TYPICAL_CODE
 GATE_LOG2 = 4
 SETTLE_LOG2 = 8
 START_US = 20.2
