@@ -21,14 +21,15 @@ the run or test that covers it. Figures come from the schematic unless a row say
      - The latch feedback is starved at IRING/2 on both sides, below the input stage at 2 IRING. The
        forward inverter has a full-strength pull-down so that B follows the short high pulse of A at
        100 C and 66 mV, where the first cut missed every toggle.
-     - ``make trigger`` (bench trigger at ss_cold and ff_hot, least and most IRING): one toggle per
-       ring cycle in all four cases, recorded in doc/design_notes.md
+     - ``make trigger`` (bench trigger at tt, ss_cold, ff_hot and the five crossings, least and most
+       IRING): one toggle per ring cycle in every case; on the extracted core, the sens bench toggles
+       at every shift and corner. Recorded in doc/design_notes.md
    * - R2
      - The first read after stress at ss_cold with 66 mV reads a bias chain that is still settling.
      - Medium
      - Settle of 2^settle_log2 clk cycles, 256 by default, with the ring enabled only for the last 8.
-     - ``make wake`` (bench wake at ss_cold, 66 mV): IRING within 0.014 % of its value after a
-       2048-cycle settle, recorded in doc/design_notes.md
+     - Bench wake at ss_cold, tt and ff_hot with 66 mV: IRING within 0.007 % (ss_cold) to 0.056 %
+       (tt) of its value after a 2048-cycle settle, recorded in doc/design_notes.md
    * - R3
      - STRESS returns before the ring domain has seen the gate close, so the count is short.
      - High
@@ -56,7 +57,9 @@ the run or test that covers it. Figures come from the schematic unless a row say
    * - R7
      - The ring runs at twice the target.
      - High
-     - IRING = IDUT x code / 16, node load set so that 9.77 MHz falls at code 28 at tt and 27 C.
+     - IRING = IDUT x code / 16. Each ring node carries a 1 um MIM beside its drawn wiring, and the
+       ring bias diode is 4:5 of each starver, so 9.77 MHz falls at code 32 at tt and 27 C on the
+       extracted core (43 at ss_cold, 19 at ff_hot).
      - Bench trim prints code_at_target at each corner and temperature, row trim_range
    * - R8
      - The CI time budget cannot hold with a running ring through every settle.
@@ -86,7 +89,8 @@ the run or test that covers it. Figures come from the schematic unless a row say
      - The cascode bias leaves the DUT in triode, so the slope falls below the sensitivity row.
      - High
      - The cascode-bias diode is 0.42/8 um against a 16/0.5 um cascode (W/L ratio 1/600).
-     - Bench sens prints dut_vds_over_ut at each corner (8.7 at tt)
+     - Bench sens prints dut_vds_over_ut at each corner on the extracted core (8.7 at tt, 7.8 at
+       ss_cold, 8.8 at ff_hot)
    * - C1
      - A read with a stopped ring (trim code 0) hangs the controller or returns the previous count.
      - High

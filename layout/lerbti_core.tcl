@@ -67,23 +67,6 @@ proc sense_fet {instance gencell x y params} {
     set x1 [expr {$x + [lindex $bbox 0] / 200.0 - $gate_x}]
     set y1 [expr {$y + [lindex $bbox 1] / 200.0 - $gate_y}]
     place lerbti_sense_row $instance $gencell $x1 $y1 $params
-    sense_settle $instance $x1 $y1
-}
-
-# Move a placed instance so its lower-left corner sits on x y. The move in place is dropped when one
-# of its two offsets is zero, so this one goes an axis at a time.
-proc sense_settle {instance x y} {
-    load lerbti_sense_row
-    select top cell
-    select cell $instance
-    set bbox [box values]
-    set dx [expr {[um $x] - [lindex $bbox 0]}]
-    set dy [expr {[um $y] - [lindex $bbox 1]}]
-    if {$dx > 0} { move e ${dx}i } elseif {$dx < 0} { move w [expr {-$dx}]i }
-    if {$dy > 0} { move n ${dy}i } elseif {$dy < 0} { move s [expr {-$dy}]i }
-    select clear
-    load lerbti_sense_row
-    select top cell
 }
 
 proc sense_m1 {x y1 y2 {width 0.26}} {
@@ -164,7 +147,6 @@ proc sense_dummy {x strip half_pad side finger_bottom bus_y} {
 # MIM turned by 180 degrees, metal3 lower-left corner at x y
 proc sense_mim {instance x y} {
     place lerbti_sense_row $instance sky130_fd_pr__cap_mim_m3_1 $x $y {w 10 l 10} 180
-    sense_settle $instance $x $y
 }
 
 # MIM top plate to an m2 bus

@@ -15,8 +15,8 @@ XP0 N0 N4 VRING VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 XPE N0 RING_EN VRING VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds N0 high while stopped
 XN0 N0 N4 S0E VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNE S0E RING_EN S0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS0 S0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starver, IRING
-XC0 N0 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ node load, the least MIM; with the drawn wiring it sets 10 MHz near code 36
+XS0 S0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starver, 1.25 times the diode current
+XC0 N0 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ node load, the least MIM; with the drawn wiring it sets 10 MHz near code 32
 
 * STAGE 1
 XP1 N1 N0 VRING VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -21,31 +21,35 @@ The three techniques of the design are in the first circuit:
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), with the SKY130 kit models, junction areas and estimated wire loads. Each was printed by the whole `signoff run signoff/lerbti.toml` that `.ci/run` makes, in a fresh clone of these circuits, which ended SIGNOFF OPEN with only the rows of signoff/pending open. The sensor bench takes long time steps through its settle, so its counts can move by one between runs.
+Every figure below was printed by the whole `signoff run` of each configuration that `.ci/run` makes, in a clone of these sources. `signoff/lerbti.toml` ended SIGNOFF OPEN with only the rows of signoff/pending open, and `signoff/lerbti_core.toml` ended SIGNOFF PASS (zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS match). The netlist column says what was simulated: the extracted layout of lerbti_core (Magic, capacitance only), or the schematic of the five blocks with the wire loads of benches/lerbti_core_wired.spice, which were rounded from that extraction. Kit models and junction areas throughout.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| function (count slope, 0 to 20 mV) | at least 1.2 %/mV | 1.80 | 1.78 | 1.53 | sensor |
-| count (count against RING_OUT edges in the gate) | at most 1 count | 1 | 0 | 0 | sensor |
-| sensitivity (least local slope, 0 to 66 mV) | at least 1.2 %/mV | 1.69 | 1.75 | 1.47 | sens |
-| sensitivity_hot, stretch (at 100 C) | at least 2 %/mV | 1.52 | 1.67 | 1.47 | sens |
-| supply (1.8 V to 1.7 or 1.9 V) | at most 4 mV | 0.49 | 0.81 | 1.37 | supply |
-| ripple (50 mVpp, 20 MHz) | at most 2 mV | 0.67 | 0.04 | 0.45 | ripple |
-| trim_range (spare codes, least of 0, 27 and 100 C) | at least 4 codes | 23.6 | 21.7 | 15.7 | trim |
-| trim_monotonic (least step, 20 samples) | at least 0 LSB | 0.53 | | | trim |
-| power_measure | at most 8 uW | 5.15 | | | power |
-| power_stress | at most 30 nW | 3.6 | | | power |
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| function (count slope, 0 to 20 mV) | at least 1.2 %/mV | 1.71 | 1.63 | 1.51 | sensor | schematic |
+| count (count against RING_OUT edges in the gate) | at most 1 count | 0 | 0 | 0 | sensor | schematic |
+| sensitivity (least local slope, 0 to 66 mV) | at least 1.2 %/mV | 1.68 | 1.68 | 1.48 | sens | extracted |
+| sensitivity_hot, stretch (tt at 100 C) | at least 2 %/mV | 1.53 | | | sens | extracted |
+| supply (1.8 V to 1.7 or 1.9 V) | at most 4 mV | 0.62 | 1.04 | 1.36 | supply | extracted |
+| ripple (50 mVpp, 20 MHz) | at most 2 mV | 0.012 | 0.029 | 0.16 | ripple | schematic |
+| trim_range (spare codes, least of 0, 27 and 100 C) | at least 4 codes | 25.4 | 20.9 | 19.2 | trim | schematic |
+| trim_monotonic (least step, 20 samples) | at least 0 LSB | 0.53 | | | trim | schematic |
+| power_measure | at most 8 uW | 5.73 | | | power | schematic |
+| power_stress | at most 30 nW | 2.7 | | | power | schematic |
+| core_function (drawn core alone, 0 to 20 mV) | at least 1.2 %/mV | 1.69 | 1.70 | 1.51 | core | extracted |
+| offset_zero, the project's own (20 samples) | at most 1.5 mV | 1.49 | | | offset | schematic |
 
-The sensitivity_hot row is a stretch row and gates nothing. Its figure is the least slope at 100 C, which is the corner's own temperature at ff_hot. At tt the sensor reads 152 counts at 0 mV and 106 at 20 mV in a 16-cycle gate at code 28. The trim bench finds the target of 9.77 MHz at code 29.6 at tt and 27 C, and the MSB step sigma over the 20 samples is 0.22 LSB. The DUT sits at 8.7 UT of drain-source voltage at tt (sens bench). The power bench splits the 5.15 uW at tt into 252 nA from VSTR (replica, cascode bias and DUT), 100 nA of IBIAS, 429 nA in the trim reference, 187 nA in the ring bias and 1.35 uA on the ring and trigger rail.
+The sensitivity_hot row is a stretch row and gates nothing: the kit's pfet_01v8 near 100 nA sits in moderate inversion, which bounds the slope near 1.5 %/mV at 100 C. The code nearest the 9.77 MHz target on the extracted core is 32 at tt, 43 at ss_cold and 19 at ff_hot (sens and core benches), and the DUT sits at 8.7 UT of drain-source voltage at tt. The power bench at code 32 splits the 5.73 uW into 252 nA from VSTR (replica, cascode bias and DUT), 100 nA of IBIAS, 429 nA in the trim reference, 214 nA in the ring bias and 1.68 uA on the ring and trigger rail. The drawn core is 21,498 um2:
 
-The rows of the model, the readout, the controller bench and its flow, the layout and the calibration search are not built yet. They stand in signoff/pending with their reasons.
+![lerbti_core as drawn](doc/lerbti_core.png)
+
+The rows of the model, the readout, the controller bench and its flow and the calibration search are not built yet. They stand in signoff/pending with their reasons.
 
 ## Tools
 
 The project needs these tools on the machine:
 
 - `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
-- ngspice 45 with the XSPICE code models and its Icarus Verilog link (d_cosim), Icarus Verilog and Yosys.
+- ngspice 45 with the XSPICE code models and its Icarus Verilog link (d_cosim), Icarus Verilog, Yosys, Magic and KLayout.
 - The SKY130 kit under `$PDK_ROOT` (sky130A and its sky130_fd_sc_hd cells).
 - Python 3 with numpy and pytest, installed by `make deps`.
 
@@ -53,18 +57,21 @@ Two commands do the whole set-up:
 
 ```
 make sensor   # builds the controller for d_cosim and runs the whole sensor at tt, printing its counts
+make layout   # draws lerbti_core with Magic into build/layout/lerbti_core.gds
 make test     # installs numpy and pytest and passes the tests (python3 -m pytest -q tests)
 ```
 
-`.ci/run` builds everything from source, runs `signoff run` on each configuration in signoff/, runs the tests and prints signoff/pending.
+`.ci/run` builds everything from source (the controller for d_cosim and the core's layout), runs `signoff run` on each configuration in signoff/, runs the tests and prints signoff/pending. Longer runs are make targets whose results are recorded in doc/design_notes.md: `make wake`, `make trigger`, `make mismatch`, `make ripple_rails` and `make crossings` (the corners of crossings/lerbti.toml, which CI does not run), and `make png` draws doc/lerbti_core.png from the built layout.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit per block, and lerbti_core that joins them with the wire loads |
+| spice/ | one subcircuit per block, and lerbti_core that joins them as drawn |
+| layout/ | the Magic script that draws lerbti_core, and the PNG renderer |
+| crossings/ | the corners of the crossing runs, outside CI |
 | rtl/ | lerbti_ctrl, the controller |
-| benches/ | the power deck and the d_cosim wrapper of the controller |
+| benches/ | the power deck, the wired schematic core, the bench bias generator and the d_cosim wrapper of the controller |
 | lerbti/ | command benches, the DUT finder and the measurements |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests, the controller testbench, test inputs in tests/cases/ and planted faults in tests/faults/ |

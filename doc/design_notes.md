@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while bringing up the first transistor cut, with their cause and fix. Every figure here comes from the schematic (no layout exists yet), and names the bench or deck that made it.
+Failures met while bringing up the circuits and drawing the core, with their cause and fix, and the runs that are recorded outside CI. Each figure names the bench or deck that made it and the netlist it ran on: the schematic (the five blocks with the estimated wire loads of benches/lerbti_core_wired.spice) or the extracted layout of lerbti_core.
 
 ## Ring load and pull-up length
 
@@ -49,20 +49,63 @@ Failures met while bringing up the first transistor cut, with their cause and fi
 - With units of 1 by 8 um the step from code 31 to 32 had a sigma of 0.28 LSB over the 20 fixed seeds (trim bench, tt), above the 0.25 LSB that keeps a negative step near 4 sigma.
 - Fix: units of 1 by 12 um. The sigma fell to 0.22 LSB and the least step over the 20 samples to 0.53 LSB (trim bench, tt). VBP then carries about 13 pF of gate capacitance, which slews at 4 IDUT and still settles inside the 256 us default (see the wake run below).
 
-## Bench times
+## Drawn ring ran at 61 % of the schematic
 
-Wall times of one run at tt on the schematic, taken with about eight runs sharing the eight cores, as in CI.
+- The first drawing of the ring row kept a 1.15 um MIM on every stage node. Its node wiring (equal metal2 tracks in the folded stage order 0 4 1 3 2, the MIM's via stack and plate edge) extracted at 2.5 to 2.8 fF a node and 3.25 fF at the tap, so the drawn ring ran at 61 % of the schematic's frequency at the same bias (ring row alone, extracted, 60 nA into VBN at tt: 2.34 against 3.86 MHz). The code at the target would have moved from 30 to about 45 at tt and past 60 at ss_cold.
+- Taking the node MIMs out, so that the wiring alone loads each node, put the target at code 16 at tt and 10 at ff_hot (core bench, extracted). The sens bench at ff_hot then failed at 60 and 66 mV: RING_OUT stayed high (extracted). The ring node capacitance had halved while the trigger's node B kept its 2.7 fF of wiring, so its pull-down of 2 IRING took B only down to 0.92 V within half a ring period, short of the output gate's threshold. The wired schematic, which has no wiring inside the trigger, still toggled, so the trigger bench on the schematic did not show it.
+- Fix: the least MIM that the rules allow (1 by 1 um, capm.1) on every stage node beside its wiring, and the ring bias diode at 4:5 of each starver (0.8 um against 1 um wide, both 2 um long), so that the ring and the trigger run at 1.25 IRING. The target then falls at code 32 at tt, 43 at ss_cold and 19 at ff_hot, and RING_OUT toggles at every shift of the sens bench at every corner (core and sens benches, extracted). The stage nodes became ports of lerbti_ring, so that the wired schematic carries their extracted wire loads of 2.5 to 3.2 fF.
 
-| Bench | Time at tt | Ring-running time in the run |
-|---|---|---|
-| sensor | 360 s | two reads of 8 + 16 us |
-| sens | 689 s | twelve runs of 25 cycles, 3 to 13 us each |
-| supply | 317 s | trim probe, then four runs of 25 cycles |
-| ripple | 489 s | trim probe, 212 cycles with and without ripple, one slope run |
-| trim | 178 s (54 s for a mismatch sample, which skips the ring runs) | three runs of 6 us |
-| power | 77 s | 5.3 us measure, then 34 us of stress |
+## Instances left in place by the layout script
+
+- The first layout script moved each placed instance with Magic's `move by`, which does nothing when one of the two offsets is zero. Two MIMs of the sense row stayed at the wrong place until the row measured and moved them again. Fix: the script moves an instance one axis at a time.
+
+## Ripple figure moved with the edge counter
+
+- The ripple figure at ff_hot went from 0.45 to 0.67 mV with no circuit change when the bench gained the XSPICE edge counter (schematic, with the MIMs of 1.15 um). ngspice reduces trtol to 1 once a circuit holds XSPICE devices, so the time steps changed. Both figures are well inside the 2 mV row, and every later figure is taken with the counter in place.
+
+## Offset of the bias chain over temperature
+
+- The offset bench takes ln(IRING/IBIAS) at code 32 at 27, 0 and 100 C for each mismatch sample, and again for the same circuit with the kit's MC_MM_SWITCH at 0, and converts the difference in its drift from 27 C to millivolts at the local slope of each temperature (schematic, tt). The nominal drift is -0.98 mV at 100 C and +0.59 mV at 0 C. The model is to carry that part, so only the difference counts against the 1.5 mV budget of this term.
+- A first try switched the mismatch off inside the sample's own ngspice run (alterparam mismatch_factor = 0 and reset). The currents then still differed from the nominal run by up to 3.4 %, so the nominal now runs as a second ngspice process with the switch at 0 in its header.
+- Over the 20 samples the error at 100 C has a sigma of 0.49 mV and a worst case of 1.49 mV (sample 19), and the error at 0 C a sigma of 0.22 mV (offset bench, schematic, row offset_zero). The sigma at 100 C is about twice what the DUT-replica offset alone gives, so the IBIAS and trim mirrors, in weak and moderate inversion, add a share of their own. The row holds with little margin.
+
+## Bench times and CPU budget
+
+Every free ring run ends at the 17th rising edge of RING_OUT (4 to start, 12 whole periods to measure), counted by an XSPICE divider in the bench that stops the transient, so no run is sized for a frequency it may not reach. The times below are the wall times of each run in the whole `signoff run` of both configurations, with eight runs sharing the eight cores as in CI. Each run is one single-threaded ngspice process, so its wall time is also its CPU time.
+
+| Bench | Runs in CI | CPU seconds in CI | Longest run | Netlist | What one run holds |
+|---|---|---|---|---|---|
+| sensor | 3 | 977 | 399 s (ff_hot) | schematic | two reads of 8 + 16 us through d_cosim |
+| sens | 4 | 1,202 | 318 s (tt) | extracted | three probe runs, then twelve shifts |
+| supply | 3 | 293 | 105 s (tt) | extracted | three probe runs, then four runs |
+| core | 3 | 241 | 90 s (ss_cold) | extracted | three probe runs, then two shifts |
+| ripple | 3 | 826 | 288 s (ss_cold) | schematic | three probe runs, 212 cycles with and without ripple, one slope run |
+| trim | 29 | 935 | 63 s | schematic | 64 operating points and three probe runs; a mismatch sample skips the ring runs |
+| offset | 20 | 118 | 7 s | schematic | twelve operating points, sample and nominal |
+| power | 2 | 154 | 77 s | schematic | 5.3 us in measure mode, then 34 us in stress (once more for the planted fault) |
+
+The budget is 4,750 CPU seconds, which is under 10 minutes on eight cores; the whole of both configurations took 16 minutes of wall time, since the longest runs finish last. DRC, LVS and the extraction of the core take under 20 s.
 
 ## Recorded runs
 
-- Wake (`make wake`, bench wake at ss_cold with 66 mV, schematic): after stress, the default settle of 256 cycles gives an IRING of 47.695 nA averaged over the gate, against 47.702 nA after a settle of 2048 cycles, a difference of 0.014 %. VBP at the opening of the gate agrees within 1 uV. The counts are 32 and 32 in the 16-cycle gate, and the ring frequencies 2.0296 and 2.0273 MHz, which differ by less than the period scatter of the sensor bench's time step.
-- Trigger (`make trigger`, bench trigger at ss_cold and ff_hot, schematic): at the least ring current (code 16 with 66 mV) and the most (code 63 with no shift), RING_OUT toggles once per ring cycle at both corners: 9 of 9 and 113 of 113 cycles at ss_cold, 27 of 27 and 234 of 234 at ff_hot.
+Runs outside CI, on the final circuits, with the make target that repeats each.
+
+- Wake (`signoff sim signoff/lerbti.toml wake`, schematic, 66 mV, code 32): after stress, the default settle of 256 cycles gives an IRING of 54.437 nA at ss_cold, against 54.440 nA after 2048 cycles (0.007 %); 0.056 % at tt and 0.043 % at ff_hot. The counts in the 16-cycle gate agree at every corner (48, 38 and 83).
+- Trigger (`make trigger` and tt, schematic): at the least ring current (code 16 with 66 mV) and the most (code 63 with no shift), RING_OUT toggles once per ring cycle at tt, ss_cold and ff_hot, and at the five crossings below (31 to 36 cycles in each case). The extracted core is covered by the sens bench, whose twelve shifts at the corner's own code all toggle.
+- Mismatch (`make mismatch`, schematic, 20 fixed seeds at tt): the ring frequency at code 28 has a sigma of 0.835 MHz (9.7 %), and the code at the target 32.0 on average with a sigma of 3.42 codes (26.4 to 39.5). The spare codes at the worst corner (19.2 at ff_hot and 100 C, trim bench) less three sigma leave 8.9 codes. The spread comes mostly from the minimum-size pull-ups of the ring, whose trip voltage is a PMOS Vsg.
+- Ripple by rail (`make ripple_rails`, schematic): on VDD alone 0.018, 0.023 and 0.162 mV, on VSTR alone 0.024, 0.028 and 0.041 mV, against 0.012, 0.029 and 0.162 mV on both (tt, ss_cold, ff_hot).
+- IBIAS step (`signoff sim signoff/lerbti.toml ibias_step`, schematic): a step of 10 nA on the 100 nA of IBIAS moves VG by about -5 mV, which settles within 2 % in 0.71 to 0.90 us with no overshoot and no ringing at tt and at each crossing below. The replica's loop through its cascode is well damped.
+
+## Crossings
+
+`make crossings` ran each block's shortest bench once at the crossings of the specification's ranges, from crossings/lerbti.toml (schematic). The trim bench takes its own temperatures of 0, 27 and 100 C at each crossing's process and supply.
+
+| Crossing | trim: least spare codes | trigger: toggles per cycle, least and most IRING | sensor: count slope, count error | IBIAS step: overshoot, settling |
+|---|---|---|---|---|
+| ss, 1.7 V, 100 C | 26.6 | 1, 1 | 1.58 %/mV, 0 | 0 %, 0.87 us |
+| ff, 1.9 V, 0 C | 21.8 | 1, 1 | 1.77 %/mV, 0 | 0 %, 0.80 us |
+| ff, 1.7 V, 100 C | 22.8 | 1, 1 | 1.59 %/mV, 0 | 0 %, 0.86 us |
+| ss, 1.7 V, 0 C, res and cap low | 24.0 | 1, 1 | 1.69 %/mV, 0 | 0 %, 0.81 us |
+| ff, 1.9 V, 100 C, res and cap high | 25.1 | 1, 1 | 1.48 %/mV, 0 | 0 %, 0.90 us |
+
+Every block works at every crossing, and the least step of the trim stays at 0.97 LSB. The power deck at code 32 at the hot crossings gives a stress power of 15.9 nW at ss, 1.7 V, 100 C, 394 nW at ff, 1.7 V, 100 C and 622 nW at ff, 1.9 V, 100 C with res and cap high, and a measure power of 5.51, 7.39 and 9.67 uW. The power rows are the specification's at typical, where they hold (5.73 uW and 2.7 nW), but the stress figure at the fast hot crossings is twenty times its typical limit. At ff, 1.9 V and 100 C, 321 nA of it leaves VDD and 6 nA VSTR, so the DUT side is not the cause; the suspects are the off-currents of the minimum-length control inverters, switch drivers and ring header, which were not checked device by device. The case stands in signoff/pending as a row of the project's own until the path is found and mended. The measure figure is taken at code 32, where a die at ff and 100 C runs at 12 MHz; at its calibrated code near 19 the ring draws less.
