@@ -69,6 +69,21 @@ Failures met while bringing up the circuits and drawing the core, with their cau
 - A first try switched the mismatch off inside the sample's own ngspice run (alterparam mismatch_factor = 0 and reset). The currents then still differed from the nominal run by up to 3.4 %, so the nominal now runs as a second ngspice process with the switch at 0 in its header.
 - Over the 20 samples the error at 100 C has a sigma of 0.49 mV and a worst case of 1.49 mV (sample 19), and the error at 0 C a sigma of 0.22 mV (offset bench, schematic, row offset_zero). The sigma at 100 C is about twice what the DUT-replica offset alone gives, so the IBIAS and trim mirrors, in weak and moderate inversion, add a share of their own. The row holds with little margin.
 
+## Extracted core against its schematic
+
+The same benches on the extracted core (the whole `signoff run`) and on the bare schematic of lerbti_core, which has neither the drawn wiring nor the estimated wire loads (`signoff sim --schematic`). The wiring slows the ring, so the code at the target rises, and the slopes and supply errors move by less than 0.1 %/mV and 0.5 mV.
+
+| Figure | Netlist | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| code at the target | extracted | 32 | 43 | 19 |
+| code at the target | schematic | 17 | 23 | 8 |
+| sensitivity, least slope (%/mV) | extracted | 1.68 | 1.68 | 1.48 |
+| sensitivity, least slope (%/mV) | schematic | 1.65 | 1.70 | 1.48 |
+| supply error (mV) | extracted | 0.62 | 1.04 | 1.36 |
+| supply error (mV) | schematic | 0.94 | 0.52 | 1.45 |
+| core_function slope (%/mV) | extracted | 1.69 | 1.70 | 1.51 |
+| core_function slope (%/mV) | schematic | 1.67 | 1.73 | 1.50 |
+
 ## Bench times and CPU budget
 
 Every free ring run ends at the 17th rising edge of RING_OUT (4 to start, 12 whole periods to measure), counted by an XSPICE divider in the bench that stops the transient, so no run is sized for a frequency it may not reach. The times below are the wall times of each run in the whole `signoff run` of both configurations, with eight runs sharing the eight cores as in CI. Each run is one single-threaded ngspice process, so its wall time is also its CPU time.
@@ -84,7 +99,7 @@ Every free ring run ends at the 17th rising edge of RING_OUT (4 to start, 12 who
 | offset | 20 | 118 | 7 s | schematic | twelve operating points, sample and nominal |
 | power | 2 | 154 | 77 s | schematic | 5.3 us in measure mode, then 34 us in stress (once more for the planted fault) |
 
-The budget is 4,750 CPU seconds, which is under 10 minutes on eight cores; the whole of both configurations took 16 minutes of wall time, since the longest runs finish last. DRC, LVS and the extraction of the core take under 20 s.
+The budget is 4,750 CPU seconds, which is under 10 minutes on eight cores. `.ci/run` in a fresh clone took 991 s of wall time in all, since the longest runs finish last. DRC, LVS and the extraction of the core take under 20 s.
 
 ## Recorded runs
 
