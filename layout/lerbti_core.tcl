@@ -1405,9 +1405,10 @@ proc core_cell_box {cell} {
 
 # Centre y and height of each port label of a row, in the row's own coordinates.
 proc core_row_pins {cell} {
+    global core_bus
     load $cell
     set pins {}
-    foreach name {VSS VDD VSTR IBIAS STRESS RING_EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 RING_OUT IDUT VBN} {
+    foreach {name width kind} $core_bus {
         select top cell
         box values -200 -200 -200 -200
         if {[catch {findlabel $name}]} { continue }

@@ -24,6 +24,7 @@ SKIP = 4
 CYCLES = 12
 EDGES = SKIP + CYCLES + 1
 START_US = 0.2
+EDGE_STOP = "stop when v(edge_count) > 0.5"
 
 
 @dataclass
@@ -170,7 +171,7 @@ def ring_run(tag, frequency_hz):
 
 
 def control(lines, edges=False):
-    stop = ["stop when v(edge_count) > 0.5"] if edges else []
+    stop = [EDGE_STOP] if edges else []
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *stop, *lines, ".endc", ".end"]
 
 
@@ -188,7 +189,7 @@ def ring_frequency(corner, tag, cycles=CYCLES, skip=SKIP):
 
 def ring_probe(corner, core, codes=PROBE_CODES, currents=False):
     """The ring frequency at a few codes, and on the schematic the DC ring current of every code."""
-    circuit = fixture(corner, core, TYPICAL_CODE, f"pwl(0 0 {START_US}u 0 {START_US + 0.001}u {corner.vdd})", edges=EDGES)
+    circuit = ring_circuit(corner, core, TYPICAL_CODE)
     lines = []
     if currents:
         for code in range(64):
@@ -207,7 +208,7 @@ def nearest_code(codes, freqs):
 
 def target_code(corner, core):
     _, freqs = ring_probe(corner, core)
-    return nearest_code(PROBE_CODES, freqs), freqs
+    return nearest_code(PROBE_CODES, freqs)
 
 
 def print_figures(**figures):
@@ -215,8 +216,13 @@ def print_figures(**figures):
         print(f"{name} = {value:.6g}")
 
 
+def ring_start(corner):
+    """RING_EN rising at START_US."""
+    return f"pwl(0 0 {START_US}u 0 {START_US + 0.001}u {corner.vdd})"
+
+
 def ring_circuit(corner, core, code):
-    return fixture(corner, core, code, f"pwl(0 0 {START_US}u 0 {START_US + 0.001}u {corner.vdd})", edges=EDGES)
+    return fixture(corner, core, code, ring_start(corner), edges=EDGES)
 
 
 def shift_runs(paths, shifts_mv, frequency_hz):
@@ -249,7 +255,7 @@ def trim(corner):
 
 def sens(corner):
     core = Core.drawn(corner)
-    code, freqs = target_code(corner, core)
+    code = target_code(corner, core)
     paths = core.dut_paths()
     shifts = [SLOPE_STEP_MV * step for step in range(12)]
     lines = netlist.delvto_save(paths)
@@ -267,7 +273,7 @@ def sens(corner):
 def core_slope(corner):
     """The drawn core alone: frequency drop from 0 to 20 mV at the code nearest the target."""
     core = Core.drawn(corner)
-    code, _ = target_code(corner, core)
+    code = target_code(corner, core)
     paths = core.dut_paths()
     lines = netlist.delvto_save(paths) + shift_runs(paths, [0.0, 20.0], TARGET_HZ)
     simulate(corner, "core", ring_circuit(corner, core, code), lines, edges=True)
@@ -278,7 +284,7 @@ def core_slope(corner):
 
 def supply(corner):
     core = Core.drawn(corner)
-    code, _ = target_code(corner, core)
+    code = target_code(corner, core)
     paths = core.dut_paths()
     lines = netlist.delvto_save(paths)
     for volts in (1.8, 1.7, 1.9):
@@ -298,20 +304,19 @@ RIPPLED = {"both": ("vcore", "vstr", "vdrv"), "vdd": ("vcore", "vdrv"), "vstr": 
 
 def ripple(corner, rails="both"):
     core = Core.wired(corner)
-    code, _ = target_code(corner, core)
+    code = target_code(corner, core)
     paths = core.dut_paths()
     period_us = 1e6 / (TARGET_HZ * 0.6)
     quiet_us = START_US + 106 * period_us
     stop = quiet_us + 106 * period_us
     wave = (f"vripple ripple_node ripple_step pulse(0 50m {quiet_us:.3f}u 1n 1n 24n 50n)\n"
             f"vstep ripple_step 0 pwl(0 0 {quiet_us:.3f}u 0 {quiet_us + 0.001:.3f}u -25m)")
-    circuit = fixture(corner, core, code, f"pwl(0 0 {START_US}u 0 {START_US + 0.001}u {corner.vdd})",
-                      ripple=wave, rippled=RIPPLED[rails], edges=EDGES)
+    circuit = fixture(corner, core, code, ring_start(corner), ripple=wave, rippled=RIPPLED[rails], edges=EDGES)
     # The ripple run is long and counted by its own edges, so the edge stop is set only for the slope run after it.
     lines = netlist.delvto_save(paths)
     lines += [f"tran {STEP} {stop:.2f}u", "wrdata ripple.txt v(ring_out)"]
     lines += ["alter @vripple[pulse] = [ 0 0 0 1e-9 1e-9 24e-9 50e-9 ]", "alter @vstep[pwl] = [ 0 0 1 0 ]"]
-    lines += ["stop when v(edge_count) > 0.5"]
+    lines += [EDGE_STOP]
     lines += netlist.delvto_lines(paths, SLOPE_STEP_MV / 1000) + ring_run("slope", TARGET_HZ)
     simulate(corner, f"ripple_{rails}", circuit, lines)
 
@@ -335,7 +340,7 @@ def trigger(corner):
     paths = core.dut_paths()
     tap = core.node("ring_node")
     cases = {"least": (16, 66.0), "most": (63, 0.0)}
-    circuit = fixture(corner, core, 16, f"pwl(0 0 {START_US}u 0 {START_US + 0.001}u {corner.vdd})", edges=3 * EDGES)
+    circuit = fixture(corner, core, 16, ring_start(corner), edges=3 * EDGES)
     lines = netlist.delvto_save(paths)
     for name, (code, shift) in cases.items():
         lines += set_code(code, corner.vdd) + netlist.delvto_lines(paths, shift / 1000)
