@@ -4,7 +4,7 @@ CORE_CONFIG := signoff/lerbti_core.toml
 CROSSINGS := ss_1v7_100c,ff_1v9_0c,ff_1v7_100c,ss_1v7_0c_rc_low,ff_1v9_100c_rc_high
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps cosim layout png sensor test signoff wake trigger mismatch crossings ripple_rails clean
+.PHONY: all deps cosim layout png sensor test signoff wake trigger mismatch crossings ripple_rails clean flow
 
 all: cosim layout
 
@@ -41,6 +41,9 @@ signoff: cosim layout
 
 clean:
 	rm -rf build
+
+flow:
+	bash flow/run.sh build/flow
 
 # RECORDED RUNS OUTSIDE CI
 wake: deps cosim

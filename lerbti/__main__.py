@@ -1,6 +1,6 @@
 import sys
 
-from . import bench, bias, sensor
+from . import bench, bias, coefficients, ctrl, flow, model, sensor, zero
 
 BENCHES = {
     "sensor": sensor.run,
@@ -16,6 +16,11 @@ BENCHES = {
     "mismatch": bench.mismatch,
     "offset": bias.offset,
     "ibias_step": bias.ibias_step,
+    "flow": flow.run,
+    "model": model.run,
+    "character": coefficients.run,
+    "ctrl": ctrl.run,
+    "readout": zero.run,
 }
 
 

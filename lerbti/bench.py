@@ -82,6 +82,18 @@ class Core:
         return "xcore." + netlist.net_path(self.texts, self.cell, path)
 
 
+def wire_loads():
+    """The estimated wire capacitance of each core net, from the wired schematic, by lower-case net name."""
+    loads = {}
+    for line in netlist.logical_lines(WIRED.read_text()):
+        words = line.split()
+        if words[0].startswith("cw_"):
+            loads[words[1]] = words[3]
+    if not loads:
+        raise SystemExit(f"bench: {WIRED} holds no wire loads")
+    return loads
+
+
 def stdcells():
     path = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     if not path.is_file():

@@ -119,8 +119,8 @@ def parse(texts):
 
 # HIERARCHY WALK
 
-def gate_devices(texts, top, net, model="sky130_fd_pr__pfet_01v8"):
-    """Return the sorted ngspice paths of every model device gated by net."""
+def gate_devices(texts, top, net, model="sky130_fd_pr__pfet_01v8", diode=False):
+    """Return the sorted ngspice paths of every model device gated by net, or with diode, gated and drained by it."""
     subckts = parse(texts)
     model = model.lower()
     top_lines = logical_lines(top)
@@ -138,20 +138,20 @@ def gate_devices(texts, top, net, model="sky130_fd_pr__pfet_01v8"):
         raise ValueError(f"net {net} does not exist in {top_cell.name}")
 
     paths = []
-    _walk(subckts, top_cell, [top_instance.name], [top_cell.name], {net}, model, paths)
+    _walk(subckts, top_cell, [top_instance.name], [top_cell.name], {net}, model, paths, diode)
     if not paths:
-        raise ValueError(f"no {model} gated by {net} under {top_instance.name}")
+        raise ValueError(f"no {model} {'diode on' if diode else 'gated by'} {net} under {top_instance.name}")
     return sorted(paths)
 
 
-def _walk(subckts, cell, path, cells, targets, model, paths):
+def _walk(subckts, cell, path, cells, targets, model, paths, diode):
     for instance in cell.instances:
         where = path + [instance.name]
 
         if instance.cell == model:
             if len(instance.nodes) < 2:
                 raise ValueError(f"{'.'.join(where)} has no gate node")
-            if instance.nodes[1] in targets:
+            if instance.nodes[1] in targets and (not diode or instance.nodes[0] in targets):
                 paths.append("m." + ".".join(where) + ".m" + model)
             continue
         if instance.cell.startswith(KIT_PREFIXES):
@@ -168,7 +168,7 @@ def _walk(subckts, cell, path, cells, targets, model, paths):
 
         # Only ports carry the net into the child. Its other nets are local.
         inner = {port for port, node in zip(child.ports, instance.nodes) if node in targets}
-        _walk(subckts, child, where, cells + [child.name], inner, model, paths)
+        _walk(subckts, child, where, cells + [child.name], inner, model, paths, diode)
 
 
 # DELVTO SHIFT

@@ -10,7 +10,6 @@ module lerbti_ctrl (
   input  logic        start,
   input  logic [3:0]  gate_log2,
   input  logic [3:0]  settle_log2,
-  // The calibration search is not built yet: calibrate is accepted and ignored.
   input  logic        calibrate,
   input  logic        trim_load,
   input  logic [5:0]  trim_in,
@@ -28,12 +27,16 @@ module lerbti_ctrl (
   localparam logic [5:0]  TRIM_RESET   = 6'd32;  // mid-scale
   localparam logic [14:0] RING_EN_LEAD = 15'd8;  // ring_en leads the gate by 8 cycles
   localparam logic [14:0] ACK_WAIT     = 15'd15; // ack must fall within 16 cycles
+  localparam logic [15:0] CAL_TARGET   = 16'd40000;
+  localparam logic [3:0]  CAL_GATE     = 4'd12;  // 4096-cycle trials
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     S_IDLE,
     S_SETTLE,
     S_GATE,
-    S_CLOSE
+    S_CLOSE,
+    S_TRIAL,
+    S_FREEZE
   } state_t;
 
   // CLK DOMAIN
@@ -46,6 +49,15 @@ module lerbti_ctrl (
   logic        ack;
   logic        ack_d;
   logic        ack_rose;   // ack rose during the gate
+
+  // CALIBRATION SEARCH
+  logic        searching;
+  logic [5:0]  trial_bit;     // bit under trial, MSB first
+  logic [15:0] trial_count;
+  logic        trial_ovf;
+  logic [15:0] keep_count;    // count of the last kept trial, which is the final code
+  logic [15:0] reject_count;  // count of the last rejected trial, which is the final code plus one
+  logic        trial_keep;
 
   // RING DOMAIN
   logic        gate_s1;
@@ -63,6 +75,7 @@ module lerbti_ctrl (
                        (gate_log2 > 4'd12)   ? 4'd12 : gate_log2;
   assign settle_n_in = (settle_log2 < 4'd8)  ? 4'd8 : settle_log2;
   assign ack_rise    = ack & ~ack_d;
+  assign trial_keep  = !trial_ovf && trial_count <= CAL_TARGET;
 
   // Timer load for 2^n cycles
   function automatic logic [14:0] span(input logic [3:0] n);
@@ -90,6 +103,12 @@ module lerbti_ctrl (
       overflow  <= 1'b0;
       cal_count <= '0;
       frozen    <= 1'b0;
+      searching    <= 1'b0;
+      trial_bit    <= '0;
+      trial_count  <= '0;
+      trial_ovf    <= 1'b0;
+      keep_count   <= '0;
+      reject_count <= '0;
     end else begin
       ack_s1 <= gate_sync;
       ack    <= ack_s1;
@@ -108,7 +127,17 @@ module lerbti_ctrl (
             cal_count <= cal_in;
             frozen    <= 1'b1;
           end
-          if (start && armed) begin
+          if (calibrate && !frozen) begin
+            state     <= S_SETTLE;
+            stress    <= 1'b0;
+            done      <= 1'b0;
+            ack_rose  <= 1'b0;
+            searching <= 1'b1;
+            trial_bit <= 6'b100000;
+            trim      <= 6'b100000;
+            gate_n    <= CAL_GATE;
+            timer     <= span(settle_n_in);
+          end else if (start && armed) begin
             state    <= S_SETTLE;
             stress   <= 1'b0;
             done     <= 1'b0;
@@ -141,8 +170,12 @@ module lerbti_ctrl (
             if (ack_rose || ack_rise) begin
               state <= S_CLOSE;
               timer <= ACK_WAIT;
-            end else begin
+            end else if (searching) begin
               // A stopped ring never acknowledged the gate, so the read returns 0 rather than an old count.
+              state       <= S_TRIAL;
+              trial_count <= '0;
+              trial_ovf   <= 1'b0;
+            end else begin
               state    <= S_IDLE;
               count    <= '0;
               overflow <= 1'b0;
@@ -154,19 +187,63 @@ module lerbti_ctrl (
         end
 
         S_CLOSE: begin
-          if (!ack) begin
-            state    <= S_IDLE;
-            count    <= ring_cnt;
-            overflow <= ring_ovf;
-            done     <= 1'b1;
-          end else if (timer == '0) begin
+          if (!ack || timer == '0) begin
             // ack stuck high means the ring stopped inside the gate
-            state    <= S_IDLE;
-            count    <= '0;
-            overflow <= 1'b0;
-            done     <= 1'b1;
+            if (searching) begin
+              state       <= S_TRIAL;
+              trial_count <= ack ? 16'd0 : ring_cnt;
+              trial_ovf   <= ack ? 1'b0 : ring_ovf;
+            end else begin
+              state    <= S_IDLE;
+              count    <= ack ? 16'd0 : ring_cnt;
+              overflow <= ack ? 1'b0 : ring_ovf;
+              done     <= 1'b1;
+            end
           end else begin
             timer <= timer - 15'd1;
+          end
+        end
+
+        // A trial keeps its bit when the count stays at or below the target.
+        S_TRIAL: begin
+          ring_en <= 1'b0;
+          if (trial_keep) begin
+            keep_count <= trial_count;
+          end else begin
+            reject_count <= trial_count;
+          end
+          if (trial_bit == 6'b000001) begin
+            state <= S_FREEZE;
+            if (!trial_keep) begin
+              trim <= trim & ~trial_bit;
+            end
+          end else begin
+            state     <= S_SETTLE;
+            ack_rose  <= 1'b0;
+            trial_bit <= trial_bit >> 1;
+            trim      <= (trial_keep ? trim : trim & ~trial_bit) | (trial_bit >> 1);
+            timer     <= span(settle_n_in);
+          end
+        end
+
+        // Code c and c + 1 were both trials, so the nearer count to the target picks the code without a read.
+        // Code 0 was never read and freezes with a zero cal_count, which the conversion refuses.
+        S_FREEZE: begin
+          state     <= S_IDLE;
+          searching <= 1'b0;
+          frozen    <= 1'b1;
+          done      <= 1'b1;
+          overflow  <= 1'b0;
+          if (trim == 6'd0) begin
+            cal_count <= '0;
+            count     <= '0;
+          end else if (trim != 6'd63 && reject_count - CAL_TARGET < CAL_TARGET - keep_count) begin
+            trim      <= trim + 6'd1;
+            cal_count <= reject_count;
+            count     <= reject_count;
+          end else begin
+            cal_count <= keep_count;
+            count     <= keep_count;
           end
         end
 

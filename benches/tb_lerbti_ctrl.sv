@@ -1,15 +1,19 @@
-// Self-checking Icarus testbench of lerbti_ctrl.
+// Self-checking Icarus testbench of lerbti_ctrl around lerbti_model.
 
 `timescale 1ns / 1ps
 
-module tb_lerbti_ctrl;
+module tb_lerbti_ctrl #(
+  parameter SLOW    = "slow.params",
+  parameter TYPICAL = "typical.params",
+  parameter FAST    = "fast.params"
+);
 
   localparam real CLK_PERIOD = 1000.0;  // 1 MHz reference
 
   // STIMULUS
   logic        clk         = 1'b0;
   logic        rst_n;                // driven from X to 0 at time 0
-  logic        ring_clk    = 1'b0;
+  wire         ring_clk;
   logic        stress_en   = 1'b0;
   logic        start       = 1'b0;
   logic [3:0]  gate_log2   = 4'd4;
@@ -52,29 +56,73 @@ module tb_lerbti_ctrl;
 
   always #(CLK_PERIOD / 2.0) clk = ~clk;
 
-  // RING MODEL
-  real    ring_half  = 50.0;  // half period in ns (10 MHz)
-  bit     ring_alive = 1'b1;
-  integer seed       = 32'd20251222;
+  // RING, FROM THE MODEL AT THREE PARAMETER SETS
+  real    shift_mv   = 0.0;
+  real    temp_c     = 27.0;
+  real    vdd[3];
+  integer set_index  = 1;     // 0 slow, 1 typical, 2 fast
+  bit     ring_alive = 1'b1;  // 0 holds ring_clk still
+  wire    model_clk[3];
 
-  function automatic real ring_phase();
-    integer r;
-    r = $random(seed) & 32'h7fff_ffff;
-    ring_phase = (r % 100000) / 100000.0 * 2.0 * ring_half;
+  lerbti_model #(.PARAMS(SLOW)) model_slow (
+    .ring_en (ring_en && set_index == 0), .trim (trim), .shift_mv (shift_mv), .temp_c (temp_c), .vdd (vdd[0]),
+    .ring_clk (model_clk[0]));
+  lerbti_model #(.PARAMS(TYPICAL)) model_typical (
+    .ring_en (ring_en && set_index == 1), .trim (trim), .shift_mv (shift_mv), .temp_c (temp_c), .vdd (vdd[1]),
+    .ring_clk (model_clk[1]));
+  lerbti_model #(.PARAMS(FAST)) model_fast (
+    .ring_en (ring_en && set_index == 2), .trim (trim), .shift_mv (shift_mv), .temp_c (temp_c), .vdd (vdd[2]),
+    .ring_clk (model_clk[2]));
+
+  assign ring_clk = ring_alive && model_clk[set_index];
+
+  initial begin
+    #1;
+    vdd[0] = model_slow.vdd_ref;
+    vdd[1] = model_typical.vdd_ref;
+    vdd[2] = model_fast.vdd_ref;
+  end
+
+  function automatic real model_hz(input integer code, input real shift);
+    case (set_index)
+      0:       return model_slow.frequency(code, shift, temp_c, vdd[0]);
+      1:       return model_typical.frequency(code, shift, temp_c, vdd[1]);
+      default: return model_fast.frequency(code, shift, temp_c, vdd[2]);
+    endcase
   endfunction
 
+  // The shift that brings the ring to the given frequency at the present code, by bisection.
   task automatic set_ring_mhz(input real mhz);
-    ring_half = 1000.0 / mhz / 2.0;
+    real low, high, middle;
+    integer step;
+    low  = -150.0;
+    high = 250.0;
+    if (model_hz(trim, low) < mhz * 1.0e6 || model_hz(trim, high) > mhz * 1.0e6)
+      $fatal(1, "no shift in %.0f..%.0f mV gives %.2f MHz at code %0d", low, high, mhz, trim);
+    for (step = 0; step < 60; step = step + 1) begin
+      middle = (low + high) / 2.0;
+      if (model_hz(trim, middle) > mhz * 1.0e6) low = middle;
+      else high = middle;
+    end
+    shift_mv = (low + high) / 2.0;
   endtask
 
-  always begin
-    wait (ring_en === 1'b1 && ring_alive);
-    #(ring_phase());
-    while (ring_en === 1'b1 && ring_alive) begin
-      #(ring_half) ring_clk = ~ring_clk;
+  // Code whose 4096-cycle count at zero shift and 27 C is nearest the calibration target.
+  function automatic integer predicted_code();
+    integer code, best;
+    real    error, best_error;
+    best       = 0;
+    best_error = 1.0e30;
+    for (code = 0; code < 64; code = code + 1) begin
+      error = model_hz(code, 0.0) * 4096.0e-6 - 40000.0;
+      error = (error < 0.0) ? -error : error;
+      if (error < best_error) begin
+        best       = code;
+        best_error = error;
+      end
     end
-    ring_clk = 1'b0;
-  end
+    return best;
+  endfunction
 
   // MONITORS
   realtime t_start;
@@ -189,6 +237,9 @@ module tb_lerbti_ctrl;
   endtask
 
   task automatic check_reset_state(input string tag);
+    // A reduction XOR is unknown when any bit is, which $isunknown does not report reliably in Icarus.
+    check((^{stress, ring_en, trim, count, done, overflow, cal_count, frozen}) !== 1'bx,
+          {tag, ": no output is unknown"});
     check(stress === 1'b0, {tag, ": stress is 0"});
     check(ring_en === 1'b0, {tag, ": ring_en is 0"});
     check(trim === 6'd32, $sformatf("%s: trim is 32 (got %0d)", tag, trim));
@@ -217,6 +268,26 @@ module tb_lerbti_ctrl;
     rst_n = 1'b1;
     repeat (4) @(negedge clk);
     check_reset_state("reset (released)");
+
+    // 1b. trim_load after power-up restores the record, and calibrate is then ignored.
+    @(negedge clk);
+    trim_in   = 6'd29;
+    cal_in    = 16'd40123;
+    trim_load = 1'b1;
+    @(negedge clk);
+    trim_load = 1'b0;
+    @(negedge clk);
+    check(trim === 6'd29 && cal_count === 16'd40123 && frozen === 1'b1,
+          $sformatf("trim_load after power-up: trim %0d cal_count %0d frozen %b", trim, cal_count, frozen));
+    rises_before = gate_rises;
+    calibrate    = 1'b1;
+    repeat (300) @(negedge clk);
+    calibrate    = 1'b0;
+    check(gate_rises == rises_before && trim === 6'd29 && cal_count === 16'd40123,
+          "calibrate while frozen after a restore: no read, record kept");
+    do_read(4'd4, 4'd0, 400);
+    check_timing(4, 0, "read after a restore");
+    check_count("read after a restore");
 
     // 2. Normal read, 10 MHz ring, stress_en high, gate_log2 4.
     stress_en = 1'b1;
@@ -393,12 +464,58 @@ module tb_lerbti_ctrl;
     check(gate_rises == rises_before + 2, "start released and pulsed: one more read");
     check_count("read after a held start");
 
+    // 9. Calibration at the slow, typical and fast parameter sets.
+    for (i = 0; i < 3; i = i + 1) begin
+      set_index = i;
+      shift_mv  = 0.0;
+      temp_c    = 27.0;
+      rst_n     = 1'b0;
+      repeat (2) @(negedge clk);
+      rst_n = 1'b1;
+      @(negedge clk);
+      calibrate_and_check($sformatf("calibration, set %0d", i));
+    end
+
     $display("%0d passed, %0d failed", n_pass, n_fail);
     $finish(0);
   end
 
+  task automatic calibrate_and_check(input string tag);
+    integer  expected;
+    integer  reads;
+    real     expected_count;
+    realtime started;
+    expected = predicted_code();
+    started  = $realtime;
+    reads    = gate_rises;
+    @(negedge clk);
+    calibrate = 1'b1;
+    @(negedge clk);
+    calibrate = 1'b0;
+    // six trials of 256 + 4096 cycles and a few more
+    while (frozen !== 1'b1 && $realtime < started + 6 * 4500 * CLK_PERIOD) @(negedge clk);
+    repeat (2) @(negedge clk);
+    check(frozen === 1'b1 && done === 1'b1, {tag, ": the search freezes and asserts done"});
+    check(gate_rises == reads + 6, $sformatf("%s: %0d reads, expected 6", tag, gate_rises - reads));
+    check(trim - expected <= 1 && expected - trim <= 1,
+          $sformatf("%s: code %0d, the model predicts %0d", tag, trim, expected));
+    expected_count = model_hz(trim, 0.0) * 4096.0e-6;
+    check(cal_count - expected_count <= 2.0 && expected_count - cal_count <= 2.0 && count === cal_count,
+          $sformatf("%s: cal_count %0d, count %0d, the model gives %.1f at code %0d", tag, cal_count, count,
+                    expected_count, trim));
+    check(ring_en === 1'b0 && stress === stress_en, {tag, ": ring stopped and stress back after the search"});
+    $display("%s: code %0d (predicted %0d), cal_count %0d", tag, trim, expected, cal_count);
+
+    // Ignored while frozen
+    reads = gate_rises;
+    calibrate = 1'b1;
+    repeat (400) @(negedge clk);
+    calibrate = 1'b0;
+    check(gate_rises == reads && frozen === 1'b1, {tag, ": calibrate while frozen starts no read"});
+  endtask
+
   initial begin
-    #200_000_000;
+    #500_000_000;
     $display("FAIL: watchdog expired");
     $display("%0d passed, %0d failed", n_pass, n_fail + 1);
     $finish(0);
