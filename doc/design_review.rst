@@ -36,7 +36,7 @@ the run or test that covers it. Figures come from the schematic unless a row say
      - The controller waits for the synchronised acknowledge, takes the count, raises done, and only
        then drops ring_en and returns to stress.
      - Row count (sensor bench, stress_en high, count against the RING_OUT edges inside the gate) and
-       tests/ctrl case 2
+       row ctrl_bench (case 2 of benches/tb_lerbti_ctrl.sv)
    * - R4
      - Trim steps lose monotonicity under mismatch with small weak-inversion units.
      - Medium
@@ -46,14 +46,15 @@ the run or test that covers it. Figures come from the schematic unless a row say
    * - R5
      - Gate lengths and counts out of range give false wear.
      - Medium
-     - gate_log2 is clamped to 4..12, the counter saturates and flags overflow. The refusals of the
-       conversion wait for lerbti.readout (pending row readout).
-     - tests/ctrl cases 3 and 5
+     - gate_log2 is clamped to 4..12, the counter saturates and flags overflow. lerbti.readout refuses
+       overflow, a zero count and a gate outside 16..4096 cycles or not a power of two.
+     - Row ctrl_bench (cases 3 and 5); tests/test_readout.py, one case for each refusal
    * - R6
      - The calibration cannot be restored after power-up because cal_count is lost.
      - Medium
      - trim_load loads trim_in and cal_in and sets frozen.
-     - tests/ctrl case 7. The conversion test of a zero cal_count waits for lerbti.readout.
+     - Row ctrl_bench (case 1b after power-up, case 7 after a warm reset); tests/test_readout.py
+       refuses a record with a cal_count of 0
    * - R7
      - The ring runs at twice the target.
      - High
@@ -76,7 +77,7 @@ the run or test that covers it. Figures come from the schematic unless a row say
      - The counter saturates at the top of the stated ring range.
      - Low
      - Stated range 1 to 15 MHz, saturation with overflow above it.
-     - tests/ctrl case 5 (16.5 MHz, 4096-cycle gate)
+     - Row ctrl_bench, case 5 (16.5 MHz from the model, 4096-cycle gate)
    * - R11
      - DUT to replica offset reads as a temperature error after a 27 C calibration.
      - Medium
@@ -84,7 +85,7 @@ the run or test that covers it. Figures come from the schematic unless a row say
        interleaved single fingers in a common-centroid row with a dummy at each end.
      - Row offset_zero (bench offset, 20 fixed seeds: the zero error at 0 and 100 C that the mismatch
        of DUT, replica and mirrors leaves after a 27 C calibration, at most 1.5 mV); row readout_zero
-       is pending until the model exists
+       (model, no mismatch) at every corner
    * - R12
      - The cascode bias leaves the DUT in triode, so the slope falls below the sensitivity row.
      - High
@@ -96,19 +97,19 @@ the run or test that covers it. Figures come from the schematic unless a row say
      - High
      - Every wait on the acknowledge is bounded to 16 clk cycles. A gate that was never acknowledged,
        or an acknowledge that never falls, ends the read with count 0 and done.
-     - tests/ctrl case 6 (ring_clk held still, also after a good read)
+     - Row ctrl_bench, case 6 (ring_clk held still, also after a good read)
    * - C2
      - After a warm reset the trim code returns to its reset value and reads are converted as wear.
      - High
      - Reset clears frozen and sets trim to 32, so a read before trim_load shows frozen low. The
-       system must restore with trim_load after every reset. The conversion must refuse a row that
-       is unfrozen or whose code differs from the calibration record (pending row readout).
-     - tests/ctrl case 7
+       system must restore with trim_load after every reset. The conversion refuses a row that is
+       unfrozen or whose code differs from the calibration record.
+     - Row ctrl_bench, case 7; tests/test_readout.py (frozen 0 and a foreign code refused)
    * - C3
      - A tied-off settle_log2 gives a one-cycle settle, and the ring enable underflows.
      - High
      - settle_log2 is clamped to 8..15, so 0 gives the default 256 cycles.
-     - tests/ctrl case 4 (settle_log2 of 0, 6 and 9)
+     - Row ctrl_bench, case 4 (settle_log2 of 0, 6 and 9)
    * - C4
      - The ripple bench runs a fixed code with an assumed slope, so the second-harmonic pulling is
        not exercised at the slow and fast corners.
@@ -122,7 +123,8 @@ the run or test that covers it. Figures come from the schematic unless a row say
      - High
      - The conversion takes K(T)/K(27 C), n(T) and alpha as smooth functions of the calibrated code,
        fitted at tt, sf and fs only.
-     - Row readout_zero, pending: the model and the conversion are not built yet
+     - Row readout_zero at every corner (bench readout prints the calibrated code and the ratio
+       that the conversion used); the coefficients come from make coefficients
    * - R14
      - With the core drawn, the benches still include the schematic core, so a layout key changes
        nothing, and the DUT finder stops on two definitions of lerbti_core.
@@ -148,13 +150,15 @@ the run or test that covers it. Figures come from the schematic unless a row say
        Liberty files, and it has no derate.
      - High
      - flow/run.sh sets SLOW_LIB_FILES and FAST_LIB_FILES, and the SDC applies the 5 % derate.
-     - Rows flow_setup_slack and flow_hold_slack, pending: the controller is not hardened yet
+     - Rows flow_violations, flow_setup_slack and flow_hold_slack (bench flow, each corner timed in
+       its own OpenROAD session)
    * - R17
      - One exponential of a single n misses the transistors by 5.6 % at 20 mV, as the DUT leaves
        moderate inversion, and IBIAS in place of the fitted IDUT is 3.6 % low.
      - High
      - The model takes I0(T) from the sense fit and follows the fitted curvature of ln IDUT.
-     - Row model_agreement, pending: the model is not built yet
+     - Row model_agreement at every corner, with each block's share printed beside freq_error_pct;
+       tests/test_model.py checks the fit of the curvature on a known curve
    * - C5
      - The sens bench runs at code 28 at every corner, while a fielded die runs at its calibrated code
        (21 at ff_hot and 38 at ss_cold), so the slope is judged at the wrong current.

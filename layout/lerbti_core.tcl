@@ -244,9 +244,9 @@ proc draw_sense_row {} {
     # PFET ROW, GATE CONTACTS UP
     set gate_up {topc 1 botc 0 guard 0}
     foreach {instance x w l} [list \
-            mux_invp $x_mux_inverter 0.84 0.15  sense_invp $x_meas_inverter 0.84 0.15 \
+            mux_invp $x_mux_inverter 0.84 0.25  sense_invp $x_meas_inverter 0.84 0.25 \
             mux_lsp1 $x_shifter1 0.42 0.5       mux_lsp2 $x_shifter2 0.42 0.5 \
-            mux_tg2p $x_tg2 0.42 0.15           mux_tg1p $x_tg1 0.42 0.15] {
+            mux_tg2p $x_tg2 0.42 0.15           mux_tg1p $x_tg1 0.42 0.25] {
         sense_fet $instance $pfet $x [expr {$pfet_bottom + $w / 2.0}] [dict merge $gate_up [list w $w l $l]]
     }
 
@@ -741,7 +741,7 @@ proc trim_inverter {k nfet pfet lane top_gate} {
     set yn [trim_level nfet]
     set yp [trim_level pfet]
     trim_at $nfet sky130_fd_pr__nfet_01v8 $x $yn {w 0.42 l 0.15 guard 0}
-    trim_at $pfet sky130_fd_pr__pfet_01v8 $x $yp {w 0.84 l 0.15 guard 0 topc 0}
+    trim_at $pfet sky130_fd_pr__pfet_01v8 $x $yp {w 0.84 l 0.25 guard 0 topc 0}
     load lerbti_trim_row
     select top cell
 
@@ -752,18 +752,19 @@ proc trim_inverter {k nfet pfet lane top_gate} {
     rect metal1 [expr {$x - 0.145}] [expr {$yn + 0.37}] [expr {$x + 0.145}] [expr {$yp - 0.625}]
 
     # sources to the tap strips
+    # The pfet's straps cover its whole contact columns, which sit 0.12 from the risers at its longer gate.
     set vss [trim_level vss]
     set vdd [trim_level vdd]
     rect metal1 [expr {$x - 0.8}] [expr {$yn - 0.19}] [expr {$x - 0.105}] [expr {$yn + 0.19}]
     rect metal1 [expr {$x - 0.8}] [expr {$vss - 0.23}] [expr {$x - 0.5}] [expr {$yn + 0.19}]
     trim_tap_spot [expr {$x - 0.65}] $vss
-    rect metal1 [expr {$x - 0.8}] [expr {$yp - 0.2}] [expr {$x - 0.105}] [expr {$yp + 0.2}]
+    rect metal1 [expr {$x - 0.8}] [expr {$yp - 0.42}] [expr {$x - 0.105}] [expr {$yp + 0.42}]
     rect metal1 [expr {$x - 0.8}] [expr {$vdd - 0.23}] [expr {$x - 0.5}] [expr {$yp + 0.2}]
     trim_tap_spot [expr {$x - 0.65}] $vdd
 
     # output
     rect metal1 [expr {$x + 0.105}] [expr {$yn - 0.19}] [expr {$x + 0.8}] [expr {$yn + 0.19}]
-    rect metal1 [expr {$x + 0.105}] [expr {$yp - 0.2}] [expr {$x + 0.8}] [expr {$yp + 0.2}]
+    rect metal1 [expr {$x + 0.105}] [expr {$yp - 0.42}] [expr {$x + 0.8}] [expr {$yp + 0.42}]
     rect metal1 [expr {$x + 0.5}] [expr {$yn - 0.19}] [expr {$x + 0.8}] $top_gate
 }
 
@@ -1031,9 +1032,10 @@ proc ring_put {parent inst cell x y} {
 
 # Pfet over nfet on gate line g, output finger right of it or left when mirrored.
 # Both fingers stay at minimum width: every track that crosses one adds to a ring node.
-proc ring_pair {cell pname nname g wp wn mirror} {
-    ring_mos $cell $pname sky130_fd_pr__pfet_01v8 [list w $wp l 0.15 guard 0 topc 0] \
-        [expr {$g - 0.075}] [ring_level pfet]
+# A longer pfet grows towards its output, so its source keeps its spacing to the next column.
+proc ring_pair {cell pname nname g wp wn mirror {lp 0.15}} {
+    set edge [expr {$mirror ? $g + 0.075 - $lp : $g - 0.075}]
+    ring_mos $cell $pname sky130_fd_pr__pfet_01v8 [list w $wp l $lp guard 0 topc 0] $edge [ring_level pfet]
     ring_mos $cell $nname sky130_fd_pr__nfet_01v8 [list w $wn l 0.15 guard 0 botc 0] \
         [expr {$g - 0.075}] [expr {[ring_level nfet_top] - $wn}]
     set s [expr {$mirror ? -1 : 1}]
@@ -1179,7 +1181,7 @@ proc ring_trigger {cell x} {
     set pad [ring_level pad]
 
     # output inverter
-    ring_pair $cell XOP XON $g1 1.26 0.63 1
+    ring_pair $cell XOP XON $g1 1.26 0.63 1 0.25
     ring_source $g1 1 [expr {$pfet + 1.26}] [expr {[ring_level vdd] + 0.1}]
     ring_source $g1 1 0.4 [expr {[ring_level nfet_top] - 0.63}]
     rect metal1 [expr {$g1 - 0.35}] 6.09 [expr {$g1 - 0.09}] 6.41

@@ -181,6 +181,21 @@ class Params:
         """The code whose 4096-cycle count is nearest 40,000 at zero shift."""
         return min(range(64), key=lambda code: abs(self.frequency(code, 0.0, temp, vdd) - bench.TARGET_HZ))
 
+    @classmethod
+    def read(cls, path):
+        """Parameters back from a file that write made."""
+        values, gain = {}, [[0.0] * 64 for _ in range(3)]
+        for line in Path(path).read_text().splitlines():
+            if not line.strip() or line.startswith("#"):
+                continue
+            name, index, code, value = line.split()
+            if name == "gain":
+                gain[int(index)][int(code)] = float(value)
+            else:
+                values.setdefault(name, [0.0, 0.0, 0.0])[int(index)] = float(value)
+        return cls(tuple(values["temp"]), values["idut0"], values["slope"], values["curve"], gain,
+                   values["ln_k"], values["alpha"], values["supply"][0], values["vdd_ref"][0])
+
     def write(self, path, title):
         lines = [f"# {title}", "# name temperature_index code_index value"]
         for index, temp in enumerate(self.temps):

@@ -2,7 +2,7 @@
 .subckt lerbti_sense VDD VSS VSTR IBIAS STRESS STRESS_HB VG DUT_GATE IDUT
 
 * MEASURE ENABLE, VDD DOMAIN
-XINVP MEAS STRESS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XINVP MEAS STRESS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 0.25 long, off all through the stress
 XINVN MEAS STRESS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * IBIAS INPUT

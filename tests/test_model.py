@@ -130,3 +130,11 @@ def test_diode_devices_in_the_extracted_style_core():
     assert paths == ["m.xcore.x6.msky130_fd_pr__nfet_01v8"]
     with pytest.raises(ValueError, match="no sky130_fd_pr__nfet_01v8 diode on dut_gate"):
         netlist.gate_devices([text], top, "dut_gate", model.NFET, diode=True)
+
+
+def test_params_read_back_what_they_wrote(tmp_path):
+    params = typical_params()
+    path = tmp_path / "round.params"
+    params.write(path, "round trip")
+    again = model.Params.read(path)
+    assert again.frequency(40, 12.0, 60.0, 1.75) == pytest.approx(params.frequency(40, 12.0, 60.0, 1.75), rel=1e-8)

@@ -42,16 +42,16 @@ The sensitivity_hot row is a stretch row and gates nothing: the kit's pfet_01v8 
 
 ![lerbti_core as drawn](doc/lerbti_core.png)
 
-The rows of the model, the readout, the controller bench and its flow and the calibration search are not built yet. They stand in signoff/pending with their reasons.
+The datasheet is doc/datasheet.md. It gives the pins, the read and calibration timing, the model's equation and its parameters at each corner, the conversion's formats and the main curves.
 
 ## Tools
 
 The project needs these tools on the machine:
 
 - `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
-- ngspice 45 with the XSPICE code models and its Icarus Verilog link (d_cosim), Icarus Verilog, Yosys, Magic and KLayout.
+- ngspice 45 with the XSPICE code models and its Icarus Verilog link (d_cosim), Icarus Verilog, Yosys, Magic, KLayout, and OpenROAD with its flow scripts under `$FLOW_HOME`.
 - The SKY130 kit under `$PDK_ROOT` (sky130A and its sky130_fd_sc_hd cells).
-- Python 3 with numpy and pytest, installed by `make deps`.
+- Python 3 with numpy and pytest, installed by `make deps`. `make curves` also installs matplotlib, which only the datasheet's curves import. scipy is not imported, so it is not installed.
 
 Two commands do the whole set-up:
 
@@ -61,7 +61,15 @@ make layout   # draws lerbti_core with Magic into build/layout/lerbti_core.gds
 make test     # installs numpy and pytest and passes the tests (python3 -m pytest -q tests)
 ```
 
-`.ci/run` builds everything from source (the controller for d_cosim and the core's layout), runs `signoff run` on each configuration in signoff/, runs the tests and prints signoff/pending. Longer runs are make targets whose results are recorded in doc/design_notes.md: `make wake`, `make trigger`, `make mismatch`, `make ripple_rails` and `make crossings` (the corners of crossings/lerbti.toml, which CI does not run), and `make png` draws doc/lerbti_core.png from the built layout.
+`.ci/run` builds everything from source (the controller for d_cosim and the core's layout), runs `signoff run` on each configuration in signoff/ (which also hardens the controller through flow/run.sh), runs the tests and prints signoff/pending. Longer runs are make targets whose results are recorded in doc/design_notes.md: `make wake`, `make trigger`, `make mismatch`, `make ripple_rails` and `make crossings` (the corners of crossings/lerbti.toml, which CI does not run). Generated files are committed with the target that makes them:
+
+| Target | Writes | From |
+|---|---|---|
+| `make coefficients` | lerbti/readout_coefficients.toml | the character bench at tt, sf and fs, 1.7 to 1.9 V (characterisation/lerbti.toml) |
+| `make model_params` | tests/cases/model/*.params | the model bench at tt, ss_cold and ff_hot, for the controller bench |
+| `make curves` | doc/curve_*.png | the sens and trim benches and the model parameters |
+| `make png` | doc/lerbti_core.png | the built layout |
+| `make flow` | build/flow | the controller through the stock flow, as the flow bench runs it |
 
 ## Layout of the repository
 
@@ -70,9 +78,11 @@ make test     # installs numpy and pytest and passes the tests (python3 -m pytes
 | spice/ | one subcircuit per block, and lerbti_core that joins them as drawn |
 | layout/ | the Magic script that draws lerbti_core, and the PNG renderer |
 | crossings/ | the corners of the crossing runs, outside CI |
-| rtl/ | lerbti_ctrl, the controller |
-| benches/ | the power deck, the wired schematic core, the bench bias generator and the d_cosim wrapper of the controller |
-| lerbti/ | command benches, the DUT finder and the measurements |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | pytest tests, the controller testbench, test inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | design notes and the design review table |
+| characterisation/ | the corners of the conversion's characterisation, outside CI |
+| rtl/ | lerbti_ctrl, the controller, and lerbti_model, the real-number model of the core |
+| flow/ | the controller's hardening with the stock OpenROAD flow |
+| benches/ | the power deck, the wired schematic core, the bench bias generator, the d_cosim wrapper of the controller, and the Icarus testbenches of the controller, the model and the readout |
+| lerbti/ | command benches, the DUT finder, the measurements, the model fit and the conversion (lerbti.readout) |
+| signoff/ | the configurations, the locked limits and the pending list |
+| tests/ | pytest tests, test inputs in tests/cases/ and planted faults in tests/faults/ |
+| doc/ | the datasheet, design notes and the design review table |

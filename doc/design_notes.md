@@ -84,6 +84,38 @@ The same benches on the extracted core (the whole `signoff run`) and on the bare
 | core_function slope (%/mV) | extracted | 1.69 | 1.70 | 1.51 |
 | core_function slope (%/mV) | schematic | 1.67 | 1.73 | 1.50 |
 
+## Stress power at the fast hot crossings
+
+- At ff, 1.9 V and 100 C (res and cap high) the core drew 622 nW in stress mode at code 32, and 394 nW at ff, 1.7 V, 100 C, against 2.7 nW at tt (power deck, make crossings). The limit of 30 nW is the specification's at typical, but twenty times it at a corner inside the operating range was not acceptable.
+- Cause: five kinds of minimum-length pfets held off with the whole rail across them. With a 0 V source in series with every terminal of every device (a copy of the power deck, stress mode, averaged over 30 to 40 us), the trigger's output pull-up XOP gave 95 nA, the stress inverters of the mux, the sense block and the trim gave 56 nA each, and each trim driver whose bit is set gave 56 nA more. The kit's pfet_01v8 at L = 0.15 um leaks 66 to 76 nA/um when off at ff and 100 C, against 3 nA/um at 0.18 um, 0.016 nA/um at 0.25 um and 0.07 nA/um for an nfet at 0.15 um. No gate floated and every park level was right. At code 63 the same core drew 1,158 nW.
+- Fix: the 11 pfets that stay off through the stress (XINVP of mux, sense and trim, XTIP0 to XTIP5, XTG1P and the trigger's XOP) are 0.25 um long, with the same widths. In the layout each gate grows by 0.1 um, the trim drivers' straps cover their whole contact columns, and XOP grows towards its output. On the schematic copy this gave 14.3 nW at ff, 1.9 V, 100 C and 0.35 nW at tt, with the ring at code 32 unchanged (9.7648 against 9.7653 MHz, 0.5 ns step). What remains at ff is the ring header's off current into the starvers while VBN decays after measure mode.
+
+## Model parameters that Icarus would not read
+
+- The first model read its parameter file with a case statement on a string, which Icarus compiles but runs as a width mismatch (VVP ERROR on every line), and the bench found no frequency. The names are now compared in an if chain.
+- A typed string parameter (parameter string PARAMS) cannot be overridden at an instance in Icarus 13 ("Unable to bind variable"), which stopped the controller bench with three parameter sets. PARAMS is untyped, and +lerbti_params=FILE overrides it at run time.
+- $isunknown of a concatenation returns 1 in Icarus 13 even when every bit is known, so the first reset test failed on a clean reset. The reset test takes the reduction XOR of all outputs, which is unknown when any bit is.
+- The model worked out exp and ln on every half period, and the controller bench took 120 s with three model instances toggling at once. The frequency is now worked out only when an input moves, and only the selected instance sees ring_en, so the bench takes 7 s.
+
+## Model against the drawn core
+
+The model bench fits the parameters from block simulations at the corner and compares the model in Icarus with the extracted core at 0.5 ns, at the code nearest the target. Each block's share is its part of ln(f_model / f_core), taken from the core's own IDUT and IRING (the currents of the trim input diode and the ring bias diode at the operating point before the ring starts).
+
+- The worst error was 1.43 % (ff_hot, 66 mV), against 4 %. The ring's share is 0.1 to 1.4 % (the schematic ring with estimated wire loads runs a little faster than the drawn one), and the trim's share grows to -2.1 % at 66 mV, because the mirror's gain falls slightly as IDUT drops to a quarter.
+- One exponential with the sense block's I0 would miss by more. The fitted curvature of ln IDUT is 24e-6 /mV2 at 27 C, which is 0.1 of the slope at 66 mV, as the DUT leaves moderate inversion.
+- The ring's power law is fitted over 0.2 to 1.4 of the current at the target, which covers 0 to 66 mV at the calibrated code. Its worst residual there is 0.55 % (ss_cold).
+
+## Controller flow
+
+Traps met with the stock flow on sky130hd, each fixed in flow/:
+
+- The flow erases SDC_FILE before clock tree synthesis, so the config exports the SDC path again as LERBTI_SDC for the post-CTS hook and the timing script.
+- ABC reads the SDC's first period as picoseconds (1000 ns would become 1 ns), so the config sets ABC_CLOCK_PERIOD_IN_PS to the ring clock's 62,500.
+- The port budgets follow the built tree. SKIP_CTS_REPAIR_TIMING is set, and the post-CTS hook marks the tree as built, reads the SDC again, repairs timing and legalises.
+- The flow's final report merges the slow and fast corners into one worst figure, so the bench times each corner in its own OpenROAD session with its own Liberty (flow/timing.tcl).
+- This flow has no metric for unrouted nets, so flow/timing.tcl counts the signal nets of two or more pins that have no wire.
+- conb_1 is padded one site on each side before every legalisation. The present netlist holds no conb_1, so this guard has not been exercised.
+
 ## Bench times and CPU budget
 
 Every free ring run ends at the 17th rising edge of RING_OUT (4 to start, 12 whole periods to measure), counted by an XSPICE divider in the bench that stops the transient, so no run is sized for a frequency it may not reach. The times below are the wall times of each run in the whole `signoff run` of both configurations, with eight runs sharing the eight cores as in CI. Each run is one single-threaded ngspice process, so its wall time is also its CPU time.
@@ -109,6 +141,8 @@ Runs outside CI, on the final circuits, with the make target that repeats each.
 - Trigger (`make trigger` and tt, schematic): at the least ring current (code 16 with 66 mV) and the most (code 63 with no shift), RING_OUT toggles once per ring cycle at tt, ss_cold and ff_hot, and at the five crossings below (31 to 36 cycles in each case). The extracted core is covered by the sens bench, whose twelve shifts at the corner's own code all toggle.
 - Mismatch (`make mismatch`, schematic, 20 fixed seeds at tt): the ring frequency at code 28 has a sigma of 0.835 MHz (9.7 %), and the code at the target 32.0 on average with a sigma of 3.42 codes (26.4 to 39.5). The spare codes at the worst corner (19.2 at ff_hot and 100 C, trim bench) less three sigma leave 8.9 codes. The spread comes mostly from the minimum-size pull-ups of the ring, whose trip voltage is a PMOS Vsg.
 - Ripple by rail (`make ripple_rails`, schematic): on VDD alone 0.018, 0.023 and 0.162 mV, on VSTR alone 0.024, 0.028 and 0.041 mV, against 0.012, 0.029 and 0.162 mV on both (tt, ss_cold, ff_hot).
+- Coefficients (`make coefficients`, schematic blocks, characterisation/lerbti.toml): the character bench at tt, sf and fs and 1.7, 1.8 and 1.9 V finds calibrated codes of 32 (tt), 42 (sf) and 23 to 24 (fs). The temperature ratio's linear term falls from 2.92e-3 /K at code 23 to 2.14e-3 /K at code 42, so one typical value would misread the process corners as R13 found. Each coefficient is a line in the code; the worst residual of the ratio's first term is 1.6e-4 /K.
+- Model parameters for the controller bench (`make model_params`, extracted core and schematic blocks): freq_error_pct 1.21 (tt), 1.34 (ss_cold) and 1.42 % (ff_hot), and codes at 40,000 counts and 27 C of 32, 39 and 25.
 - IBIAS step (`signoff sim signoff/lerbti.toml ibias_step`, schematic): a step of 10 nA on the 100 nA of IBIAS moves VG by about -5 mV, which settles within 2 % in 0.71 to 0.90 us with no overshoot and no ringing at tt and at each crossing below. The replica's loop through its cascode is well damped.
 
 ## Crossings
@@ -123,4 +157,4 @@ Runs outside CI, on the final circuits, with the make target that repeats each.
 | ss, 1.7 V, 0 C, res and cap low | 24.0 | 1, 1 | 1.69 %/mV, 0 | 0 %, 0.81 us |
 | ff, 1.9 V, 100 C, res and cap high | 25.1 | 1, 1 | 1.48 %/mV, 0 | 0 %, 0.90 us |
 
-Every block works at every crossing, and the least step of the trim stays at 0.97 LSB. The power deck at code 32 at the hot crossings gives a stress power of 15.9 nW at ss, 1.7 V, 100 C, 394 nW at ff, 1.7 V, 100 C and 622 nW at ff, 1.9 V, 100 C with res and cap high, and a measure power of 5.51, 7.39 and 9.67 uW. The power rows are the specification's at typical, where they hold (5.73 uW and 2.7 nW), but the stress figure at the fast hot crossings is twenty times its typical limit. At ff, 1.9 V and 100 C, 321 nA of it leaves VDD and 6 nA VSTR, so the DUT side is not the cause; the suspects are the off-currents of the minimum-length control inverters, switch drivers and ring header, which were not checked device by device. The case stands in signoff/pending as a row of the project's own until the path is found and mended. The measure figure is taken at code 32, where a die at ff and 100 C runs at 12 MHz; at its calibrated code near 19 the ring draws less.
+Every block works at every crossing, and the least step of the trim stays at 0.97 LSB. Stress power with the 0.25 um pfets of the section above (power deck at code 32, `signoff sim crossings/lerbti.toml power`) is 0.35 nW at tt and 14.3 nW at ff, 1.9 V, 100 C with res and cap high, the highest of the hot crossings (it was 622 nW before). Measure power at that crossing is 9.32 uW at code 32, where the ring runs at 11.9 MHz, and 8.17 uW at code 25, where a die of that process calibrates (the same deck with the code changed, 9.69 MHz). The power rows are the specification's at typical, where they hold, so the crossing figure is recorded here and is not a row.
