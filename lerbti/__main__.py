@@ -1,6 +1,6 @@
 import sys
 
-from . import bench, bias, coefficients, ctrl, flow, model, sensor, zero
+from . import bench, bias, coefficients, ctrl, flow, model, sensor, zero_error
 
 BENCHES = {
     "sensor": sensor.run,
@@ -20,7 +20,7 @@ BENCHES = {
     "model": model.run,
     "character": coefficients.run,
     "ctrl": ctrl.run,
-    "readout": zero.run,
+    "readout": zero_error.run,
 }
 
 

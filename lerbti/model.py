@@ -17,7 +17,6 @@ RING_CURRENTS = tuple(25e-9 * 20 ** (step / 7) for step in range(8))  # 25 to 50
 RING_WINDOW = (0.2, 1.4)  # fit range about the current at the target
 SUPPLY_STEP = 0.1
 COMPARE_SHIFTS_MV = (0.0, 20.0, 66.0)
-BOLTZMANN_MV = 8.617333262e-2  # k/q in mV/K
 
 IDUT_NET = "idut"
 VBN_NET = "vbn"

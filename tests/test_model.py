@@ -138,3 +138,48 @@ def test_params_read_back_what_they_wrote(tmp_path):
     params.write(path, "round trip")
     again = model.Params.read(path)
     assert again.frequency(40, 12.0, 60.0, 1.75) == pytest.approx(params.frequency(40, 12.0, 60.0, 1.75), rel=1e-8)
+
+
+# READOUT BENCH FILES
+
+def read_figures(overflow=0):
+    found = {"cal_code": 33, "cal_count": 40012}
+    for index, temp in enumerate((0.0, 27.0, 100.0)):
+        found |= {f"read_{index}_temp_c": temp, f"read_{index}_time_s": 0.03 + index * 0.005,
+                  f"read_{index}_count": 37000 + 4000 * index, f"read_{index}_code": 33,
+                  f"read_{index}_frozen": 1, f"read_{index}_overflow": overflow if index == 2 else 0}
+    return found
+
+
+def test_readout_bench_files_are_what_the_conversion_reads(tmp_path):
+    from lerbti import zero_error
+    counts, record = zero_error.write_files(tmp_path, read_figures())
+    calibration = readout.read_record(record)
+    reads = readout.read_counts(counts, calibration)
+    assert (calibration.code, calibration.cal_count) == (33, 40012)
+    assert [read.count for read in reads] == [37000, 41000, 45000]
+    assert [read.temp_c for read in reads] == [0.0, 27.0, 100.0]
+
+
+def test_readout_bench_refuses_an_overflowed_read(tmp_path):
+    from lerbti import zero_error
+    with pytest.raises(SystemExit, match="read 2 overflowed"):
+        zero_error.write_files(tmp_path, read_figures(overflow=1))
+    with pytest.raises(SystemExit, match="printed no cal_count"):
+        zero_error.write_files(tmp_path, {"cal_code": 33})
+
+
+# CONTROLLER BENCH SUMMARY
+
+def test_ctrl_summary_counts_failures():
+    from lerbti import ctrl
+    assert ctrl.summary("FAIL: case a\nFAIL: case b\n10 passed, 2 failed\n") == (10, 2)
+    assert ctrl.summary("12 passed, 0 failed\n") == (12, 0)
+
+
+@pytest.mark.parametrize("output", ["", "FAIL: a\n10 passed, 0 failed\n", "0 passed, 0 failed\n",
+                                    "3 passed, 0 failed\n3 passed, 0 failed\n"])
+def test_ctrl_summary_refuses_a_broken_output(output):
+    from lerbti import ctrl
+    with pytest.raises(SystemExit):
+        ctrl.summary(output)
