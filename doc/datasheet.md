@@ -62,17 +62,17 @@ rtl/lerbti_model.sv is a real-number model of the core, which emits ring_clk at
 
 f = K(T, VDD) (g(code) IDUT(dVth, T))^alpha(T)
 
-with ln IDUT(dVth, T) = ln I0(T) - s(T) dVth - c(T) dVth^2 and ln K(T, VDD) = ln K(T) + k_V (VDD - VDD_ref). Each parameter is given at 0, 27 and 100 C and taken through a quadratic in T. The parameter file is written by the model bench from three block simulations at the corner: the sense block's current against delvto at 0, 27 and 100 C (I0, s, c), the trim block's gain of every code at each temperature (g), and the ring with trigger against a bench current into its diode, temperature and supply (K, alpha, k_V). The files at the three corners are in tests/cases/model/ (make model_params).
+with ln IDUT(dVth, T) = ln I0(T) - s(T) dVth - c(T) dVth^2 and ln K(T, VDD) = ln K(T) + k_V (VDD - VDD_ref). Each parameter is given at 0, 27 and 100 C and taken through a quadratic in T. The parameter file is written by the model bench from three block simulations at the corner: the sense block's current against delvto at 0, 27 and 100 C (I0, s, c), the trim block's gain of every code at each temperature (g), and the ring with trigger against a bench current into its diode, temperature and supply (K, alpha, k_V). The files at the three corners are in tests/cases/model/ (make model_params), from which the table below is read at 27 C.
 
 | Parameter | tt, 27 C | ss_cold, 27 C | ff_hot, 27 C | tt at 0 / 100 C |
 |---|---|---|---|---|
 | I0 | 104.3 nA | 102.8 nA | 105.7 nA | 103.7 / 105.2 nA |
 | s | 1.887 %/mV | 1.880 %/mV | 1.893 %/mV | 1.904 / 1.860 %/mV |
 | c | 24.1e-6 /mV2 | 23.9e-6 /mV2 | 24.4e-6 /mV2 | 21.2e-6 / 17.2e-6 /mV2 |
-| alpha | 0.880 | 0.905 | 0.857 | 0.896 / 0.836 |
+| alpha | 0.879 | 0.905 | 0.857 | 0.896 / 0.835 |
 | ln K (f in Hz, IRING in A) | 29.60 | 29.85 | 29.45 | 29.81 / 29.10 |
 | g(32) | 2.050 | 2.023 | 2.077 | 2.037 / 2.077 |
-| k_V | -5.0 %/V | -4.3 %/V | +3.8 %/V | |
+| k_V | -5.1 %/V | -4.4 %/V | +3.8 %/V | |
 | Code at 40,000 counts, 27 C | 32 | 39 | 25 | |
 
 ss_cold is ss at 1.7 V and ff_hot ff at 1.9 V, with the resistor and capacitor corners of the rows.
@@ -90,9 +90,30 @@ A refusal is an error that names the file, the line and the field, and nothing i
 
 ## Results
 
-The figures below come from the whole `signoff run` of both configurations in .ci/run, in a clean clone (RESULTS_RUN). The netlist column gives what was simulated: the extracted layout of lerbti_core (Magic, capacitance only), the schematic of the five blocks with the estimated wire loads of benches/lerbti_core_wired.spice, or the model.
+The figures below come from the whole `signoff run` of both configurations in .ci/run, in a clean clone, which ended SIGNOFF PASS for both. The netlist column gives what was simulated: the extracted layout of lerbti_core (Magic, capacitance only), the schematic of the five blocks with the estimated wire loads of benches/lerbti_core_wired.spice, or the model. No row is out of reach.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| function (count slope, 0 to 20 mV) | at least 1.2 %/mV | 1.72 | 1.63 | 1.48 | sensor | schematic |
+| count (count against RING_OUT edges in the gate) | at most 1 count | 0 | 0 | 0 | sensor | schematic |
+| sensitivity (least local slope, 0 to 66 mV) | at least 1.2 %/mV | 1.68 | 1.67 | 1.49 | sens | extracted |
+| sensitivity_hot, stretch (tt at 100 C) | at least 2 %/mV | 1.54 | | | sens | extracted |
+| supply (1.8 V to 1.7 or 1.9 V) | at most 4 mV | 0.60 | 1.06 | 1.36 | supply | extracted |
+| ripple (50 mVpp, 20 MHz) | at most 2 mV | 0.044 | 0.039 | 0.17 | ripple | schematic |
+| trim_range (spare codes, least of 0, 27 and 100 C) | at least 4 codes | 25.4 | 20.9 | 19.2 | trim | schematic |
+| trim_monotonic (least step, 20 samples) | at least 0 LSB | 0.53 | | | trim | schematic |
+| readout_zero (0, 27 and 100 C after a 27 C calibration) | at most 3 mV | 0.22 | 0.87 | 0.70 | readout | model, from schematic blocks |
+| power_measure | at most 8 uW | 5.73 | | | power | schematic |
+| power_stress | at most 30 nW | 0.35 | | | power | schematic |
+| model_agreement (0, 20 and 66 mV) | at most 4 % | 1.21 | 1.34 | 1.42 | model | model against the extracted core |
+| ctrl_bench | 0 failures | 0 (222 checks) | | | ctrl | RTL around the model |
+| flow_violations | 0 | 0 | | | flow | routed controller |
+| flow_setup_slack (slow and fast, 5 % derate) | at least 0 ns | 8.50 | | | flow | routed controller |
+| flow_hold_slack (slow and fast, 5 % derate) | at least 0 ns | 0.157 | | | flow | routed controller |
+| core_function (drawn core alone, 0 to 20 mV) | at least 1.2 %/mV | 1.69 | 1.70 | 1.51 | core | extracted |
+| offset_zero, the project's own (20 samples) | at most 1.5 mV | 1.49 | | | offset | schematic |
+
+The sensitivity_hot row is a stretch row and gates nothing: the kit's pfet_01v8 near 100 nA sits in moderate inversion, which bounds the slope near 1.5 %/mV at 100 C. The code nearest the 9.77 MHz target on the extracted core is 32 at tt, 43 at ss_cold and 19 at ff_hot (sens bench), and the DUT sits at 8.7 UT of drain-source voltage at tt. The calibration search in the readout bench freezes codes 32, 39 and 25 at 27 C, each the code that the model's own parameters predict. The power bench at code 32 splits the 5.73 uW into 252 nA from VSTR (replica, cascode bias and DUT), 100 nA of IBIAS, 429 nA in the trim reference, 214 nA in the ring bias and 1.70 uA on the ring and trigger rail. The controller routes to 1,325 cells on 23,605 um2 with slacks of 8.50 / 0.437 ns (setup / hold) at the slow corner and 9.34 / 0.157 ns at the fast one.
 
 ## Curves
 

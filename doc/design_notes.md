@@ -101,7 +101,7 @@ The same benches on the extracted core (the whole `signoff run`) and on the bare
 
 The model bench fits the parameters from block simulations at the corner and compares the model in Icarus with the extracted core at 0.5 ns, at the code nearest the target. Each block's share is its part of ln(f_model / f_core), taken from the core's own IDUT and IRING (the currents of the trim input diode and the ring bias diode at the operating point before the ring starts).
 
-- The worst error was 1.43 % (ff_hot, 66 mV), against 4 %. The ring's share is 0.1 to 1.4 % (the schematic ring with estimated wire loads runs a little faster than the drawn one), and the trim's share grows to -2.1 % at 66 mV, because the mirror's gain falls slightly as IDUT drops to a quarter.
+- The worst error in CI was 1.42 % (ff_hot, 66 mV), against 4 %. The ring's share is 0.1 to 1.4 % (the schematic ring with estimated wire loads runs a little faster than the drawn one), and the trim's share grows to -2.1 % at 66 mV, because the mirror's gain falls slightly as IDUT drops to a quarter.
 - One exponential with the sense block's I0 would miss by more. The fitted curvature of ln IDUT is 24e-6 /mV2 at 27 C, which is 0.1 of the slope at 66 mV, as the DUT leaves moderate inversion.
 - The ring's power law is fitted over 0.2 to 1.4 of the current at the target, which covers 0 to 66 mV at the calibrated code. Its worst residual there is 0.55 % (ss_cold).
 
@@ -122,16 +122,21 @@ Every free ring run ends at the 17th rising edge of RING_OUT (4 to start, 12 who
 
 | Bench | Runs in CI | CPU seconds in CI | Longest run | Netlist | What one run holds |
 |---|---|---|---|---|---|
-| sensor | 3 | 977 | 399 s (ff_hot) | schematic | two reads of 8 + 16 us through d_cosim |
-| sens | 4 | 1,202 | 318 s (tt) | extracted | three probe runs, then twelve shifts |
-| supply | 3 | 293 | 105 s (tt) | extracted | three probe runs, then four runs |
-| core | 3 | 241 | 90 s (ss_cold) | extracted | three probe runs, then two shifts |
-| ripple | 3 | 826 | 288 s (ss_cold) | schematic | three probe runs, 212 cycles with and without ripple, one slope run |
-| trim | 29 | 935 | 63 s | schematic | 64 operating points and three probe runs; a mismatch sample skips the ring runs |
-| offset | 20 | 118 | 7 s | schematic | twelve operating points, sample and nominal |
-| power | 2 | 154 | 77 s | schematic | 5.3 us in measure mode, then 34 us in stress (once more for the planted fault) |
+| sensor | 3 | 927 | 367 s (ff_hot) | schematic | two reads of 8 + 16 us through d_cosim |
+| sens | 4 | 1,113 | 313 s (ss_cold) | extracted | three probe runs, then twelve shifts |
+| supply | 3 | 331 | 128 s (ss_cold) | extracted | three probe runs, then four runs |
+| core | 3 | 213 | 80 s (ss_cold) | extracted | three probe runs, then two shifts |
+| ripple | 3 | 716 | 249 s (ss_cold) | schematic | three probe runs, 212 cycles with and without ripple, one slope run |
+| trim | 29 | 875 | 54 s | schematic | 64 operating points and three probe runs; a mismatch sample skips the ring runs |
+| offset | 20 | 107 | 6 s | schematic | twelve operating points, sample and nominal |
+| power | 1 | 53 | 53 s | schematic | 5.3 us in measure mode, then 34 us in stress |
+| model | 3 | 599 | 209 s (ss_cold) | schematic blocks and extracted core | 219 operating points of sense and trim, 26 ring runs, three probe runs and three shifts of the core, the model in Icarus |
+| readout | 3 | 323 | 111 s (tt) | schematic blocks | the same block runs, then the search and three reads in Icarus (1 s) |
+| ctrl | 1 | 5 | 5 s | RTL | 222 checks around three model instances |
+| flow | 1 | 147 | 147 s | RTL to routed layout | the stock flow on two cores, then timing at each corner |
+| faults | 3 | about 1,300 | 422 s of wall time | as their rows | model at three corners with the ring fault, power with the park fault, ctrl with the search fault |
 
-The budget is 4,750 CPU seconds, which is under 10 minutes on eight cores. `.ci/run` in a fresh clone took 991 s of wall time in all, since the longest runs finish last. DRC, LVS and the extraction of the core take under 20 s.
+The budget is about 7,000 CPU seconds, which is 15 minutes on eight cores. `.ci/run` in a fresh clone took 1,237 s of wall time in all, since the longest runs and the faults finish last. DRC, LVS and the extraction of the core take under 20 s. The times are the spans of each run's folder, so a run's own library load of about 12 s is included.
 
 ## Recorded runs
 
