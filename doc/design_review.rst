@@ -151,7 +151,7 @@ the run or test that covers it. Figures come from the schematic unless a row say
      - High
      - flow/run.sh sets SLOW_LIB_FILES and FAST_LIB_FILES, and the SDC applies the 5 % derate.
      - Rows flow_violations, flow_setup_slack and flow_hold_slack (bench flow, each corner timed in
-       its own OpenROAD session)
+       its own OpenROAD run)
    * - R17
      - One exponential of a single n misses the transistors by 5.6 % at 20 mV, as the DUT leaves
        moderate inversion, and IBIAS in place of the fitted IDUT is 3.6 % low.

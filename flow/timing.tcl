@@ -2,7 +2,7 @@ set results $::env(LERBTI_RESULTS)
 
 read_db $results/6_final.odb
 
-# One corner for each session, so that reference pins and latencies never mix corners
+# One corner for each run, so that reference pins and latencies never mix corners
 foreach liberty $::env(LERBTI_LIBERTY) { read_liberty $liberty }
 read_spef $results/6_final.spef
 

@@ -127,7 +127,7 @@ module lerbti_ctrl (
             cal_count <= cal_in;
             frozen    <= 1'b1;
           end
-          if (calibrate && !frozen) begin
+          if (calibrate && !frozen && !trim_load) begin
             state     <= S_SETTLE;
             stress    <= 1'b0;
             done      <= 1'b0;

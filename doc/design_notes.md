@@ -112,7 +112,7 @@ Traps met with the stock flow on sky130hd, each fixed in flow/:
 - The flow erases SDC_FILE before clock tree synthesis, so the config exports the SDC path again as LERBTI_SDC for the post-CTS hook and the timing script.
 - ABC reads the SDC's first period as picoseconds (1000 ns would become 1 ns), so the config sets ABC_CLOCK_PERIOD_IN_PS to the ring clock's 62,500.
 - The port budgets follow the built tree. SKIP_CTS_REPAIR_TIMING is set, and the post-CTS hook marks the tree as built, reads the SDC again, repairs timing and legalises.
-- The flow's final report merges the slow and fast corners into one worst figure, so the bench times each corner in its own OpenROAD session with its own Liberty (flow/timing.tcl).
+- The flow's final report merges the slow and fast corners into one worst figure, so the bench times each corner in its own OpenROAD run with its own Liberty (flow/timing.tcl).
 - This flow has no metric for unrouted nets, so flow/timing.tcl counts the signal nets of two or more pins that have no wire.
 - conb_1 is padded one site on each side before every legalisation. The present netlist holds no conb_1, so this guard has not been exercised.
 
