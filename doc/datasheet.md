@@ -108,12 +108,12 @@ The figures below come from the whole `signoff run` of both configurations in .c
 | model_agreement (0, 20 and 66 mV) | at most 4 % | 1.21 | 1.34 | 1.42 | model | model against the extracted core |
 | ctrl_bench | 0 failures | 0 (222 checks) | | | ctrl | RTL around the model |
 | flow_violations | 0 | 0 | | | flow | routed controller |
-| flow_setup_slack (slow and fast, 5 % derate) | at least 0 ns | 8.50 | | | flow | routed controller |
-| flow_hold_slack (slow and fast, 5 % derate) | at least 0 ns | 0.157 | | | flow | routed controller |
+| flow_setup_slack (slow and fast, 5 % derate) | at least 0 ns | 7.52 | | | flow | routed controller |
+| flow_hold_slack (slow and fast, 5 % derate) | at least 0 ns | 0.160 | | | flow | routed controller |
 | core_function (drawn core alone, 0 to 20 mV) | at least 1.2 %/mV | 1.69 | 1.70 | 1.51 | core | extracted |
 | offset_zero, the project's own (20 samples) | at most 1.5 mV | 1.49 | | | offset | schematic |
 
-The sensitivity_hot row is a stretch row and gates nothing: the kit's pfet_01v8 near 100 nA sits in moderate inversion, which bounds the slope near 1.5 %/mV at 100 C. The code nearest the 9.77 MHz target on the extracted core is 32 at tt, 43 at ss_cold and 19 at ff_hot (sens bench), and the DUT sits at 8.7 UT of drain-source voltage at tt. The calibration search in the readout bench freezes codes 32, 39 and 25 at 27 C, each the code that the model's own parameters predict. The power bench at code 32 splits the 5.73 uW into 252 nA from VSTR (replica, cascode bias and DUT), 100 nA of IBIAS, 429 nA in the trim reference, 214 nA in the ring bias and 1.70 uA on the ring and trigger rail. The controller routes to 1,325 cells on 23,605 um2 with slacks of 8.50 / 0.437 ns (setup / hold) at the slow corner and 9.34 / 0.157 ns at the fast one.
+The sensitivity_hot row is a stretch row and gates nothing: the kit's pfet_01v8 near 100 nA sits in moderate inversion, which bounds the slope near 1.5 %/mV at 100 C. The code nearest the 9.77 MHz target on the extracted core is 32 at tt, 43 at ss_cold and 19 at ff_hot (sens bench), and the DUT sits at 8.7 UT of drain-source voltage at tt. The calibration search in the readout bench freezes codes 32, 39 and 25 at 27 C, each the code that the model's own parameters predict. The power bench at code 32 splits the 5.73 uW into 252 nA from VSTR (replica, cascode bias and DUT), 100 nA of IBIAS, 429 nA in the trim reference, 214 nA in the ring bias and 1.70 uA on the ring and trigger rail. The controller routes to 1,325 cells on 23,133 um2 of die with slacks of 7.52 / 0.478 ns (setup / hold) at the slow corner and 9.00 / 0.160 ns at the fast one. The setup figure is set by the 10 ns bound on the release of rst_n.
 
 ## Curves
 
