@@ -21,7 +21,7 @@ The three techniques of the design are in the first circuit:
 
 ## Results
 
-The whole `signoff run` of each configuration that `.ci/run` makes was run in a clean clone of these sources (1,219 s of wall time on eight cores). Both `signoff/lerbti.toml` and `signoff/lerbti_core.toml` ended SIGNOFF PASS: every binding row held, the three planted faults of the first and the layout fault of the second were caught, and the core has zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match.
+The whole `signoff run` of each configuration that `.ci/run` makes was run in a clean clone of these sources (1,219 s and 1,618 s of wall time on eight cores in two runs of the same circuits, with the same figures). Both `signoff/lerbti.toml` and `signoff/lerbti_core.toml` ended SIGNOFF PASS: every binding row held, the three planted faults of the first and the layout fault of the second were caught, and the core has zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match.
 
 The figure of every row at each corner, with its bench and the netlist it ran on (extracted layout, schematic or model), is in the results table of doc/datasheet.md. The drawn core is 21,498 um2:
 

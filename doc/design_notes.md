@@ -136,7 +136,7 @@ Every free ring run ends at the 17th rising edge of RING_OUT (4 to start, 12 who
 | flow | 1 | 147 | 147 s | RTL to routed layout | the stock flow on two cores, then timing at each corner |
 | faults | 3 | about 1,300 | 422 s of wall time | as their rows | model at three corners with the ring fault, power with the park fault, ctrl with the search fault |
 
-The budget is about 7,000 CPU seconds, which is 15 minutes on eight cores. `.ci/run` in a fresh clone took 1,219 s of wall time in all, since the longest runs and the faults finish last. DRC, LVS and the extraction of the core take under 20 s. The times are the spans of each run's folder, so a run's own library load of about 12 s is included.
+The budget is about 7,000 CPU seconds, which is 15 minutes on eight cores. `.ci/run` in a fresh clone took 1,219 s and, in a later run of the same sources, 1,618 s of wall time in all, since the longest runs and the faults finish last. DRC, LVS and the extraction of the core take under 20 s. The times are the spans of each run's folder, so a run's own library load of about 12 s is included.
 
 ## Recorded runs
 
