@@ -270,15 +270,7 @@ module tb_lerbti_ctrl #(
     check_reset_state("reset (released)");
 
     // 1b. trim_load after power-up restores the record, and calibrate is then ignored.
-    @(negedge clk);
-    trim_in   = 6'd29;
-    cal_in    = 16'd40123;
-    trim_load = 1'b1;
-    @(negedge clk);
-    trim_load = 1'b0;
-    @(negedge clk);
-    check(trim === 6'd29 && cal_count === 16'd40123 && frozen === 1'b1,
-          $sformatf("trim_load after power-up: trim %0d cal_count %0d frozen %b", trim, cal_count, frozen));
+    restore(6'd29, 16'd40123, "trim_load after power-up");
     rises_before = gate_rises;
     calibrate    = 1'b1;
     repeat (300) @(negedge clk);
@@ -396,17 +388,7 @@ module tb_lerbti_ctrl #(
     check(count > 0, "read after a stopped ring: nonzero count");
 
     // 7. trim_load, then a warm reset.
-    @(negedge clk);
-    trim_in   = 6'd17;
-    cal_in    = 16'd12345;
-    trim_load = 1'b1;
-    @(negedge clk);
-    trim_load = 1'b0;
-    trim_in   = 6'd5;
-    cal_in    = 16'd999;
-    @(negedge clk);
-    check(trim === 6'd17 && cal_count === 16'd12345 && frozen === 1'b1,
-          $sformatf("trim_load: trim %0d cal_count %0d frozen %b", trim, cal_count, frozen));
+    restore(6'd17, 16'd12345, "trim_load");
     fork
       do_read(4'd4, 4'd0, 400);
       begin
@@ -435,15 +417,7 @@ module tb_lerbti_ctrl #(
     join
     @(negedge clk);
     check(frozen === 1'b0 && trim === 6'd32, "after a warm reset: unfrozen, trim 32");
-    @(negedge clk);
-    trim_in   = 6'd17;
-    cal_in    = 16'd12345;
-    trim_load = 1'b1;
-    @(negedge clk);
-    trim_load = 1'b0;
-    @(negedge clk);
-    check(trim === 6'd17 && cal_count === 16'd12345 && frozen === 1'b1,
-          "trim_load after a warm reset restores trim, cal_count and frozen");
+    restore(6'd17, 16'd12345, "trim_load after a warm reset");
     do_read(4'd4, 4'd0, 400);
     check_timing(4, 0, "read after a warm reset");
     check_count("read after a warm reset");
@@ -479,6 +453,21 @@ module tb_lerbti_ctrl #(
     $display("%0d passed, %0d failed", n_pass, n_fail);
     $finish(0);
   end
+
+  // Pulses trim_load with a record, then changes the inputs, which must not reach the outputs.
+  task automatic restore(input logic [5:0] code, input logic [15:0] cal, input string tag);
+    @(negedge clk);
+    trim_in   = code;
+    cal_in    = cal;
+    trim_load = 1'b1;
+    @(negedge clk);
+    trim_load = 1'b0;
+    trim_in   = ~code;
+    cal_in    = ~cal;
+    @(negedge clk);
+    check(trim === code && cal_count === cal && frozen === 1'b1,
+          $sformatf("%s: trim %0d cal_count %0d frozen %b", tag, trim, cal_count, frozen));
+  endtask
 
   task automatic calibrate_and_check(input string tag);
     integer  expected;

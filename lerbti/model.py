@@ -25,9 +25,9 @@ NFET = "sky130_fd_pr__nfet_01v8"
 
 # BLOCK DECKS
 
-def _supplies(corner, netlist_path):
+def _supplies(corner):
     vdd = corner.vdd
-    return [f".include {corner.header}", f".include {netlist_path}", f".include {bench.stdcells()}", "",
+    return [f".include {corner.header}", f".include {corner.netlist}", f".include {bench.stdcells()}", "",
             "* SUPPLIES", f"vcore vdd_core 0 dc {vdd}", f"vstr vstr 0 dc {vdd}", f"vdrv vdd_drv 0 dc {vdd}"]
 
 
@@ -36,7 +36,7 @@ SENSE_TOP = "xsense vdd_core 0 vstr ibias stress stress_hb vg dut_gate idut_out 
 
 def chain_circuit(corner):
     """Bias generator, mux and sense into the trim block, whose output sinks into the stopped ring's diode."""
-    lines = [f"* lerbti sense and trim blocks at {corner.name}"] + _supplies(corner, corner.netlist)
+    lines = [f"* lerbti sense and trim blocks at {corner.name}"] + _supplies(corner)
     lines += ["", "* BIAS GENERATOR", f".include {bench.BIAS}", "xbias vdd_drv stress ibias lerbti_bias",
               "", "* CONTROL DRIVERS", "vstress_in stress_in 0 0",
               "xbs stress_in 0 0 vdd_drv vdd_drv stress sky130_fd_sc_hd__buf_2"]
@@ -55,7 +55,7 @@ def chain_circuit(corner):
 
 def ring_circuit(corner):
     """Ring and trigger fed by a bench current into the ring's diode, with the core's estimated wire loads."""
-    lines = [f"* lerbti ring and trigger blocks at {corner.name}"] + _supplies(corner, corner.netlist)
+    lines = [f"* lerbti ring and trigger blocks at {corner.name}"] + _supplies(corner)
     lines += ["", "* RING CURRENT", f"iring vdd_core vbn dc {RING_CURRENTS[0]}",
               "", "* CONTROL DRIVERS", f"vring_en_in ring_en_in 0 {bench.ring_start(corner)}",
               "xbe ring_en_in 0 0 vdd_drv vdd_drv ring_en sky130_fd_sc_hd__buf_2",
