@@ -8,10 +8,10 @@ XRING VDD VSS RING_EN VBN VRING RING_N0 RING_N1 RING_N2 RING_N3 RING_NODE lerbti
 XTRIG VDD VSS VRING VBN RING_EN RING_NODE RING_OUT lerbti_trigger
 
 * WIRE LOADS, ROUNDED FROM THE DRAWN CORE'S EXTRACTION AT TT
-CW_VG VG VSS 44f
-CW_DG DUT_GATE VSS 18f
-CW_SH STRESS_HB VSS 15f
-CW_IDUT IDUT VSS 60f
+CW_VG VG VSS 72f
+CW_DG DUT_GATE VSS 38f
+CW_SH STRESS_HB VSS 21f
+CW_IDUT IDUT VSS 49f
 CW_VBN VBN VSS 31f
 CW_VRING VRING VSS 6f
 CW_N0 RING_N0 VSS 2.7f $ ring stage nodes, beside their MIM

@@ -131,9 +131,9 @@ proc sense_riser {x ys} {
 }
 
 # dummy finger on VSTR, side -1 at the left end
-proc sense_dummy {x strip half_pad side finger_bottom bus_y} {
+proc sense_dummy {x strip half_pad side finger_bottom finger_top bus_y} {
     foreach x_end [list [expr {$x - $strip}] [expr {$x + $strip}]] {
-        sense_m1 $x_end [expr {$finger_bottom + 4}] [expr {$bus_y + 0.16}] 0.23
+        sense_m1 $x_end $finger_top [expr {$bus_y + 0.16}] 0.23
         sense_via1 $x_end $bus_y
     }
     set x_outer [expr {$x + $side * $strip}]
@@ -167,31 +167,39 @@ proc draw_sense_row {} {
 
     # FLOOR PLAN
     # bottom to top: gate tracks, nfets, VSS rail, drain tracks, pfets, pfet gate tracks, VSTR band
-    lassign {0.25 0.85 1.45 2.05 2.65} low_ibias low_stress low_meas low_shared low_stress_hb
+    lassign {0.25 0.85 1.45 2.05 2.65} low_ibias low_stress low_bias_n low_shared low_stress_hb
     set nfet_bottom 3.8
-    set rail_y 6.55
-    lassign {7.45 8.05 8.65 9.25 9.85 10.45 11.05 11.65} \
+    set rail_y 8.55
+    lassign {9.45 10.05 10.65 11.25 11.85 12.45 13.05 13.65} \
         mid_vstr mid_inverter mid_shifter mid_ibias mid_bias_n mid_vc mid_vg mid_dut_gate
-    set pfet_bottom 12.5
-    set gate_stress_h 14.2
-    set gate_stress_hb 14.8
-    set vdd_y 18.0
-    set tap_low_y 16.8
-    set tap_high_y 27.4
+    set pfet_bottom 14.5
+    set gate_stress_h 16.2
+    set gate_stress_hb 16.8
+    set vdd_y 20.0
+    set tap_low_y 18.8
+    set tap_high_y 33.4
 
-    set finger_bottom 19.0
-    set finger_width 4
+    # right of the VSTR spine the mux tracks carry the mirror nets
+    set mid_mir_c $mid_vstr
+    set mid_mir_r $mid_inverter
+    set mid_bias_c $mid_shifter
+    set low_bias_c $low_shared
+
+    set finger_bottom 21.0
+    set finger_width 8
+    set cascode_width 4
     set finger_top [expr {$finger_bottom + $finger_width}]
-    set bus_low 17.55                       ;# VG below the DUT and replica, STRESS_HB below the parks
-    set bus_high 18.15                      ;# DUT_GATE below the DUT and replica, VC below the cascodes
-    lassign {23.65 24.25 24.85 25.45 26.05 26.65} bus_vstr bus_rep_d bus_dut_d bus_vg bus_idut bus_vc
+    set cascode_top [expr {$finger_bottom + $cascode_width}]
+    set bus_low 19.55                       ;# VG below the DUT and replica, STRESS_HB below the parks
+    set bus_high 20.15                      ;# DUT_GATE below the DUT and replica, VC below the cascodes
+    lassign [lmap step {0 1 2 3 4 5} {expr {$finger_top + 0.65 + 0.6 * $step}}] \
+        bus_vstr bus_rep_d bus_dut_d bus_vg bus_idut bus_vc
 
     set x_mux_inverter 4.5
     set x_vdd_tap 5.5
     set x_meas_inverter 6.5
     set x_stress_riser 3.0
     set x_stress_b_riser 5.5
-    set x_meas_riser 7.6
     set x_shifter1 10.0
     set x_shifter2 12.4
     set x_tg2 14.8
@@ -203,16 +211,21 @@ proc draw_sense_row {} {
     set x_spine_left 19.6
     set x_ibias_riser 21.0
     set x_swb 22.0
-    set x_pkn 24.0
+    set x_swb_gate 22.8
+    set x_pkn 24.4
     set x_bias_n_riser 25.6
-    set x_mnb 29.0
-    set x_mnr 35.0
-    set x_mnc 41.0
+    set x_bias_c_riser 26.4
+    set x_mnbc 28.0
+    set mirror_x0 32.0
+    set mirror_pitch 5.2
+    set x_mnrc [expr {$mirror_x0 + 6 * $mirror_pitch + 3.8}]
+    set x_mncc [expr {$x_mnrc + 2.4}]
+    set nfet_right [expr {$x_mncc + 1.6}]
 
     set main_x0 21.0
     set main_pitch 2.2
     set cascode_pitch 1.8
-    set main_last [expr {$main_x0 + 17 * $main_pitch}]
+    set main_last [expr {$main_x0 + 33 * $main_pitch}]
     set cascode_x0 [expr {$main_last + 2.2}]
     set x_vg_column [expr {$main_last + 1.19}]
     set x_vc_riser [expr {$cascode_x0 + 0.9}]
@@ -225,8 +238,8 @@ proc draw_sense_row {} {
     set well_right [expr {$x_spine_right + 0.5}]
 
     set mim_x 9.83
-    set mim_vg_y 21.8
-    set mim_vc_y 10.2
+    set mim_vg_y 24.6
+    set mim_vc_y 12.2
     set x_mim_feed 17.35
 
     # NFET ROW, GATE CONTACTS DOWN
@@ -235,10 +248,18 @@ proc draw_sense_row {} {
             mux_invn $x_mux_inverter 0.42 0.15  sense_invn $x_meas_inverter 0.42 0.15 \
             mux_lsn1 $x_shifter1 1 0.15         mux_lsn2 $x_shifter2 1 0.15 \
             mux_tg2n $x_tg2 0.42 0.15           mux_tg1n $x_tg1 0.42 0.15 \
-            sense_swb $x_swb 1 0.15             sense_pkn $x_pkn 0.42 0.15 \
-            sense_mnb $x_mnb 2 4                sense_mnr $x_mnr 2 4 \
-            sense_mnc $x_mnc 1 4] {
+            sense_pkn $x_pkn 0.42 0.25          sense_mnbc $x_mnbc 4 1 \
+            sense_mnrc $x_mnrc 4 1              sense_mncc $x_mncc 2 1] {
         sense_fet $instance $nfet $x [expr {$nfet_bottom + $w / 2.0}] [dict merge $gate_down [list w $w l $l]]
+    }
+
+    # IBIAS MIRROR
+    # R is XMNR, B the diode XMNB, C XMNC, each finger 4/4 with its source on the left. XMNB and
+    # XMNR have two fingers each, so all three centre on C, and a dummy closes each end.
+    set mirror_pattern {D R B C B R D}
+    for {set k 0} {$k < 7} {incr k} {
+        sense_fet sense_mirror_$k $nfet [expr {$mirror_x0 + $k * $mirror_pitch}] [expr {$nfet_bottom + 2.0}] \
+            [dict merge $gate_down {w 4 l 4}]
     }
 
     # PFET ROW, GATE CONTACTS UP
@@ -246,24 +267,29 @@ proc draw_sense_row {} {
     foreach {instance x w l} [list \
             mux_invp $x_mux_inverter 0.84 0.25  sense_invp $x_meas_inverter 0.84 0.25 \
             mux_lsp1 $x_shifter1 0.42 0.5       mux_lsp2 $x_shifter2 0.42 0.5 \
-            mux_tg2p $x_tg2 0.42 0.15           mux_tg1p $x_tg1 0.42 0.25] {
+            mux_tg2p $x_tg2 0.42 0.15           mux_tg1p $x_tg1 0.42 0.25 \
+            sense_swb $x_swb 1 0.25] {
         sense_fet $instance $pfet $x [expr {$pfet_bottom + $w / 2.0}] [dict merge $gate_up [list w $w l $l]]
     }
 
     # MATCHED DEVICES
-    # A is the DUT, B the replica, dummies at both ends
+    # DUT (A) and replica (B) in one common-centroid row of 8/1 fingers, A B B A eight times, a
+    # dummy at each end. Their cascodes repeat the pattern in a row of their own.
     set pattern {A B B A}
     set finger_y [expr {$finger_bottom + $finger_width / 2.0}]
-    for {set k 0} {$k < 18} {incr k} {
-        sense_fet main_$k $pfet [expr {$main_x0 + $k * $main_pitch}] $finger_y [dict merge $gate_down {w 4 l 1}]
+    set cascode_y [expr {$finger_bottom + $cascode_width / 2.0}]
+    for {set k 0} {$k < 34} {incr k} {
+        sense_fet main_$k $pfet [expr {$main_x0 + $k * $main_pitch}] $finger_y \
+            [dict merge $gate_down [list w $finger_width l 1]]
     }
     for {set k 0} {$k < 10} {incr k} {
-        sense_fet cascode_$k $pfet [expr {$cascode_x0 + $k * $cascode_pitch}] $finger_y [dict merge $gate_down {w 4 l 0.5}]
+        sense_fet cascode_$k $pfet [expr {$cascode_x0 + $k * $cascode_pitch}] $cascode_y \
+            [dict merge $gate_down [list w $cascode_width l 0.5]]
     }
     set small_y [expr {$finger_bottom + 0.21}]
     sense_fet sense_mpcb $pfet $x_mpcb $small_y [dict merge $gate_down {w 0.42 l 8}]
-    sense_fet sense_pkc $pfet $x_pkc $small_y [dict merge $gate_down {w 0.42 l 0.15}]
-    sense_fet sense_pkg $pfet $x_pkg $small_y [dict merge $gate_down {w 0.42 l 0.15}]
+    sense_fet sense_pkc $pfet $x_pkc $small_y [dict merge $gate_down {w 0.42 l 0.25}]
+    sense_fet sense_pkg $pfet $x_pkg $small_y [dict merge $gate_down {w 0.42 l 0.25}]
 
     # DECOUPLING
     # Both MIMs sit over the mux, left of the DUT, on metal3 and metal4 only. They are turned so that
@@ -272,21 +298,26 @@ proc draw_sense_row {} {
     sense_mim sense_cvc [expr {$mim_x - 5.93}] [expr {$mim_vc_y - 5.2}]
 
     # WELLS AND TAPS
-    rect nwell 3.7 12.0 7.3 14.1                                  ;# VDD island
-    rect nwell 8.7 12.0 18.0 15.5                                 ;# mux pfets on VSTR
-    rect nwell 8.7 15.5 $well_right 27.9                          ;# VSTR band
+    rect nwell 3.7 14.0 7.3 16.1                                  ;# VDD island
+    rect nwell 8.7 14.0 23.2 17.5                                 ;# mux pfets and XSWB on VSTR
+    rect nwell 8.7 17.5 $well_right [expr {$tap_high_y + 0.5}]    ;# VSTR band
     sense_tap n 5.3 $pfet_bottom 5.7 [expr {$pfet_bottom + 0.84}]
     foreach y [list $tap_low_y $tap_high_y] {
         sense_tap n 9.2 [expr {$y - 0.2}] [expr {$well_right - 0.4}] [expr {$y + 0.2}]
     }
-    sense_tap p 2.6 6.3 44.0 6.8
+    sense_tap p 2.6 [expr {$rail_y - 0.25}] $nfet_right [expr {$rail_y + 0.25}]
 
     # VSS
     pin VSS metal2 0 [expr {$rail_y - 0.3}] 1.0 [expr {$rail_y + 0.3}]
-    rect metal2 0 [expr {$rail_y - 0.3}] 44.0 [expr {$rail_y + 0.3}]
-    foreach x [list [expr {$x_mux_inverter + 0.22}] [expr {$x_meas_inverter - 0.22}] \
-            [expr {$x_shifter1 - 0.22}] [expr {$x_shifter2 - 0.22}] [expr {$x_pkn - 0.22}] \
-            [expr {$x_mnb + 2.145}] [expr {$x_mnr - 2.145}] [expr {$x_mnc - 2.145}]] {
+    rect metal2 0 [expr {$rail_y - 0.3}] $nfet_right [expr {$rail_y + 0.3}]
+    set sources [list [expr {$x_mux_inverter + 0.22}] [expr {$x_meas_inverter - 0.22}] \
+        [expr {$x_shifter1 - 0.22}] [expr {$x_shifter2 - 0.22}] [expr {$x_pkn - 0.27}]]
+    for {set k 0} {$k < 7} {incr k} {
+        set x [expr {$mirror_x0 + $k * $mirror_pitch}]
+        lappend sources [expr {$x - 2.145}]
+        if {[lindex $mirror_pattern $k] eq "D"} { lappend sources [expr {$x + 2.145}] }
+    }
+    foreach x $sources {
         sense_m1 $x [expr {$nfet_bottom + 0.1}] [expr {$rail_y + 0.16}] 0.23
         sense_mcon $x $rail_y
         sense_via1 $x $rail_y
@@ -303,14 +334,13 @@ proc draw_sense_row {} {
         [expr {$x_meas_inverter - 0.105}] [expr {$pfet_bottom + 0.5}]
 
     # STRESS INVERTERS
+    # MEAS drives no gate of this block, so its output line stays on metal1.
     foreach x [list [expr {$x_mux_inverter - 0.22}] [expr {$x_meas_inverter + 0.22}]] {
         sense_m1 $x [expr {$nfet_bottom + 0.2}] [expr {$pfet_bottom + 0.3}] 0.23
-        sense_via1 $x $mid_inverter
     }
+    sense_via1 [expr {$x_mux_inverter - 0.22}] $mid_inverter
     sense_track $mid_inverter [list [expr {$x_mux_inverter - 0.22}] $x_stress_b_riser]
-    sense_track $mid_inverter [list [expr {$x_meas_inverter + 0.22}] $x_meas_riser]
     sense_riser $x_stress_b_riser [list $low_shared $mid_inverter]
-    sense_riser $x_meas_riser [list $low_meas $mid_inverter]
 
     pin STRESS metal2 0 [expr {$gate_stress_hb - 0.25}] 1.0 [expr {$gate_stress_hb + 0.25}]
     sense_m2 $gate_stress_hb 0 [expr {$x_meas_inverter + 0.16}]
@@ -358,31 +388,61 @@ proc draw_sense_row {} {
     set gate_pad_y [expr {$nfet_bottom - 0.32}]
     foreach {x y} [list $x_mux_inverter $low_stress $x_meas_inverter $low_stress $x_shifter1 $low_stress \
             $x_pkn $low_stress $x_shifter2 $low_shared $x_tg2 $low_shared $x_tg1 $low_stress_hb \
-            $x_swb $low_meas $x_mnb $low_meas $x_mnr $low_meas $x_mnc $low_meas] {
+            $x_mnbc $low_bias_c $x_mnrc $low_bias_c $x_mncc $low_bias_c] {
         sense_m1 $x [expr {$y - 0.16}] $gate_pad_y
         sense_via1 $x $y
     }
     pin IBIAS metal2 0 0 1.0 0.5
     sense_m2 $low_ibias 0 [expr {$x_ibias_riser + 0.16}]
-    sense_track $low_stress [list $x_stress_riser $x_pkn]
-    sense_track $low_meas [list $x_meas_riser $x_swb]
-    sense_track $low_meas [list $x_bias_n_riser $x_mnc]
+    sense_track $low_stress [list $x_stress_riser $x_swb_gate $x_pkn]
     sense_track $low_shared [list $x_stress_b_riser $x_shifter2]
     sense_track $low_shared [list $x_stress_h_riser $x_tg2]
     sense_track $low_stress_hb [list $x_stress_hb_riser $x_park_riser]
 
-    # BIAS MIRRORS
-    foreach {x y} [list [expr {$x_swb - 0.22}] $mid_ibias [expr {$x_swb + 0.22}] $mid_bias_n \
-            [expr {$x_pkn + 0.22}] $mid_bias_n [expr {$x_mnb - 2.145}] $mid_bias_n \
-            [expr {$x_mnr + 2.145}] $mid_vg [expr {$x_mnc + 2.145}] $mid_vc] {
-        sense_m1 $x [expr {$nfet_bottom + 0.1}] [expr {$y + 0.16}] 0.23
+    # IBIAS SWITCH
+    # XSWB sits in the pfet row on VSTR. Its gate takes STRESS up past the nfet row.
+    set swb_pad [expr {$pfet_bottom + 1.0 + 0.32}]
+    sense_m1 $x_swb_gate [expr {$low_stress - 0.16}] [expr {$swb_pad + 0.115}]
+    sense_via1 $x_swb_gate $low_stress
+    rect metal1 [expr {$x_swb - 0.145}] [expr {$swb_pad - 0.115}] [expr {$x_swb_gate + 0.13}] [expr {$swb_pad + 0.115}]
+    foreach {x y} [list [expr {$x_swb - 0.27}] $mid_ibias [expr {$x_swb + 0.27}] $mid_bias_c] {
+        sense_m1 $x [expr {$y - 0.16}] [expr {$pfet_bottom + 0.9}] 0.23
         sense_via1 $x $y
     }
     sense_riser $x_ibias_riser [list $low_ibias $mid_ibias]
-    sense_track $mid_ibias [list $x_ibias_riser [expr {$x_swb - 0.22}]]
-    sense_riser $x_bias_n_riser [list $low_meas $mid_bias_n]
-    sense_track $mid_bias_n [list [expr {$x_swb + 0.22}] [expr {$x_mnb - 2.145}]]
-    sense_track $mid_vg [list [expr {$x_tg1 - 0.22}] [expr {$x_mnr + 2.145}]]
+    sense_track $mid_ibias [list $x_ibias_riser [expr {$x_swb - 0.27}]]
+
+    # BIAS MIRRORS
+    # XMNBC sets the cascode gates of XMNRC and XMNCC one diode above BIAS_N.
+    set drains [list [expr {$x_pkn + 0.27}] $mid_bias_n [expr {$x_mnbc - 0.645}] $mid_bias_n \
+        [expr {$x_mnbc + 0.645}] $mid_bias_c [expr {$x_mnrc - 0.645}] $mid_mir_r \
+        [expr {$x_mnrc + 0.645}] $mid_vg [expr {$x_mncc - 0.645}] $mid_mir_c [expr {$x_mncc + 0.645}] $mid_vc]
+    set gates {}
+    for {set k 0} {$k < 7} {incr k} {
+        set x [expr {$mirror_x0 + $k * $mirror_pitch}]
+        set kind [lindex $mirror_pattern $k]
+        if {$kind eq "D"} {
+            rect metal1 [expr {$x - 2.26}] [expr {$nfet_bottom - 0.435}] [expr {$x - 1.9}] [expr {$nfet_bottom + 0.1}]
+            continue
+        }
+        lappend drains [expr {$x + 2.145}] [dict get [list R $mid_mir_r B $mid_bias_n C $mid_mir_c] $kind]
+        lappend gates $x
+        sense_m1 $x [expr {$low_bias_n - 0.16}] $gate_pad_y
+        sense_via1 $x $low_bias_n
+    }
+    foreach {x y} $drains {
+        sense_m1 $x [expr {$nfet_bottom + 0.1}] [expr {$y + 0.16}] 0.23
+        sense_via1 $x $y
+    }
+    sense_track $low_bias_n [list $x_bias_n_riser {*}$gates]
+    sense_riser $x_bias_n_riser [list $low_bias_n $mid_bias_n]
+    sense_track $low_bias_c [list $x_bias_c_riser $x_mnbc $x_mnrc $x_mncc]
+    sense_riser $x_bias_c_riser [list $low_bias_c $mid_bias_c]
+    sense_track $mid_bias_c [list [expr {$x_swb + 0.27}] $x_bias_c_riser [expr {$x_mnbc + 0.645}]]
+    sense_track $mid_bias_n [list [expr {$x_pkn + 0.27}] [expr {$mirror_x0 + 4 * $mirror_pitch + 2.145}]]
+    sense_track $mid_mir_r [list [expr {$mirror_x0 + $mirror_pitch + 2.145}] [expr {$x_mnrc - 0.645}]]
+    sense_track $mid_mir_c [list [expr {$mirror_x0 + 3 * $mirror_pitch + 2.145}] [expr {$x_mncc - 0.645}]]
+    sense_track $mid_vg [list [expr {$x_tg1 - 0.22}] [expr {$x_mnrc + 0.645}]]
     sense_m2 $mid_vc [expr {$x_mim_feed - 0.3}] [expr {$x_vc_riser + 0.16}]
     sense_riser $x_vc_riser [list $mid_vc $bus_high]
 
@@ -390,10 +450,10 @@ proc draw_sense_row {} {
     # Every active finger crosses both gate buses and both drain buses, so the DUT and the replica
     # see the same wiring; only the via position differs.
     set pad_bottom [expr {$finger_bottom - 0.435}]
-    for {set k 0} {$k < 18} {incr k} {
+    for {set k 0} {$k < 34} {incr k} {
         set x [expr {$main_x0 + $k * $main_pitch}]
-        if {$k == 0 || $k == 17} {
-            sense_dummy $x 0.645 0.48 [expr {$k ? 1 : -1}] $finger_bottom $bus_vstr
+        if {$k == 0 || $k == 33} {
+            sense_dummy $x 0.645 0.48 [expr {$k ? 1 : -1}] $finger_bottom $finger_top $bus_vstr
             continue
         }
         set x_source [expr {$x - 0.645}]
@@ -413,13 +473,13 @@ proc draw_sense_row {} {
     for {set k 0} {$k < 10} {incr k} {
         set x [expr {$cascode_x0 + $k * $cascode_pitch}]
         if {$k == 0 || $k == 9} {
-            sense_dummy $x 0.395 0.23 [expr {$k ? 1 : -1}] $finger_bottom $bus_vstr
+            sense_dummy $x 0.395 0.23 [expr {$k ? 1 : -1}] $finger_bottom $cascode_top $bus_vstr
             continue
         }
         set x_source [expr {$x - 0.395}]
         set x_drain [expr {$x + 0.395}]
-        sense_m1 $x_source $finger_top [expr {$bus_dut_d + 0.16}] 0.23
-        sense_m1 $x_drain $finger_top [expr {$bus_idut + 0.16}] 0.23
+        sense_m1 $x_source $cascode_top [expr {$bus_dut_d + 0.16}] 0.23
+        sense_m1 $x_drain $cascode_top [expr {$bus_idut + 0.16}] 0.23
         sense_m1 $x [expr {$bus_high - 0.16}] [expr {$pad_bottom + 0.05}]
         sense_via1 $x $bus_high
         if {[lindex $pattern [expr {($k - 1) % 4}]] eq "A"} {
@@ -439,8 +499,8 @@ proc draw_sense_row {} {
     sense_track $bus_low [list $x_pkc $x_park_riser]
     sense_track $bus_rep_d [list $main_first_drain [expr {$cascode_last - 0.395}]]
     sense_track $bus_dut_d [list $main_first_drain [expr {$cascode_last - 0.395}]]
-    sense_track $bus_vg [list $x_vg_column [expr {$x_pkg + 0.22}]]
-    sense_track $bus_vc [list $x_vc_column [expr {$x_pkc + 0.22}]]
+    sense_track $bus_vg [list $x_vg_column [expr {$x_pkg + 0.27}]]
+    sense_track $bus_vc [list $x_vc_column [expr {$x_pkc + 0.27}]]
 
     pin VSTR metal2 0 [expr {$bus_vstr - 0.25}] 1.0 [expr {$bus_vstr + 0.25}]
     sense_m2 $bus_vstr 0 [expr {$x_spine_right + 0.16}]
@@ -449,8 +509,8 @@ proc draw_sense_row {} {
 
     # CASCODE BIAS AND PARKS
     foreach {x y} [list [expr {$x_mpcb - 4.145}] $bus_vstr [expr {$x_mpcb + 4.145}] $bus_vc \
-            [expr {$x_pkc - 0.22}] $bus_vstr [expr {$x_pkc + 0.22}] $bus_vc \
-            [expr {$x_pkg - 0.22}] $bus_vstr [expr {$x_pkg + 0.22}] $bus_vg] {
+            [expr {$x_pkc - 0.27}] $bus_vstr [expr {$x_pkc + 0.27}] $bus_vc \
+            [expr {$x_pkg - 0.27}] $bus_vstr [expr {$x_pkg + 0.27}] $bus_vg] {
         sense_m1 $x [expr {$finger_bottom + 0.2}] [expr {$y + 0.16}] 0.23
         sense_via1 $x $y
     }
@@ -477,9 +537,12 @@ proc draw_sense_row {} {
     sense_m2 $mid_vstr [expr {$mim_x - 5.43}] [expr {$x_spine_left + 0.16}]
 
     # MIM FEEDS
-    # Via2 may not sit under the capacitor, so the bottom plates drop to VSTR in their left margin.
-    # The top-plate islands keep 1.34 um from the capacitor edge (capm.11).
-    sense_via2 [expr {$mim_x - 5.09}] $bus_vstr
+    # Via2 may not sit under the capacitor, so the bottom plates drop to VSTR in their left margin,
+    # the upper one through its own stub off the spine. The top-plate islands keep 1.34 um from the
+    # capacitor edge (capm.11).
+    sense_m2 $mim_vg_y [expr {$mim_x - 5.43}] [expr {$x_spine_left + 0.16}]
+    sense_via1 $x_spine_left $mim_vg_y
+    sense_via2 [expr {$mim_x - 5.09}] $mim_vg_y
     sense_via2 [expr {$mim_x - 5.09}] $mid_vstr
     set plate_x [expr {$mim_x + 5.37}]
     sense_mim_feed $x_mim_feed $bus_low $plate_x
@@ -526,7 +589,8 @@ proc trim_bit_x {k} { return [expr {5.0 + 3.0 * $k}] }
 
 # heights in the drive band
 proc trim_level {name} {
-    return [dict get {vss 17.3 nfet 19.0 vdd 20.2 pfet 21.6 top 23.8 mirror 21.0} $name]
+    return [dict get {vss 17.3 nfet 19.0 vdd 20.2 pfet 21.6 top 23.8 \
+        mirror 20.8 mir_g 23.12 mir_d 19.8 idut 18.48} $name]
 }
 
 proc trim_lane_y {net} {
@@ -541,7 +605,9 @@ proc trim_bus_y {net} {
     return [expr {24.6 + 0.6 * [lsearch -exact $order $net]}]
 }
 
-proc trim_mirror_x {u} { return [expr {31.0 + 6.0 * $u}] }
+proc trim_mirror_x {u} { return [expr {32.5 + 9.6 * $u}] }
+proc trim_cascode_x {k} { return [expr {96.2 + 2.4 * $k}] }
+proc trim_idut_x {} { return 95.0 }
 proc trim_cap_x {} { return 80.0 }
 
 # D on the ring, else the table's letter
@@ -592,6 +658,12 @@ proc trim_at {inst gencell x y params} {
 
 proc trim_via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# via1 with its own metal1 pad, on a contact strip or a gate contact
+proc trim_pad_via {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    trim_via1 $x $y
 }
 
 # tap strip; a long horizontal one may carry metal1 too
@@ -792,89 +864,124 @@ proc trim_switches {} {
 proc trim_parks {} {
     set x [trim_bit_x 6]
     set y [trim_level top]
-    trim_at XPKP sky130_fd_pr__pfet_01v8 $x $y {w 0.42 l 0.15 guard 0 topc 0}
+    trim_at XPKP sky130_fd_pr__pfet_01v8 $x $y {w 0.42 l 0.25 guard 0 topc 0}
     trim_inverter 6 XINVN XINVP STRESS [expr {$y - 0.37}]
     rect metal1 [expr {$x - 0.145}] [expr {$y - 0.6}] [expr {$x + 0.8}] [expr {$y - 0.37}]
 
     # park pfet: drain up to VBP, source down to the VDD rail
-    foreach xv [list [expr {$x - 0.22}] [expr {$x + 0.22}]] {
+    foreach xv [list [expr {$x - 0.27}] [expr {$x + 0.27}]] {
         rect metal1 [expr {$xv - 0.13}] [expr {$y - 0.21}] [expr {$xv + 0.13}] [expr {$y + 0.21}]
         trim_via1 $xv $y
     }
     set bus [trim_bus_y R]
-    rect metal2 [expr {$x + 0.09}] [expr {$y - 0.23}] [expr {$x + 0.35}] [expr {$bus + 0.39}]
-    trim_via1 [expr {$x + 0.22}] [expr {$bus + 0.16}]
-    rect metal2 [expr {$x - 0.35}] [expr {[trim_level vdd] - 0.4}] [expr {$x - 0.09}] [expr {$y + 0.23}]
+    rect metal2 [expr {$x + 0.14}] [expr {$y - 0.23}] [expr {$x + 0.4}] [expr {$bus + 0.39}]
+    trim_via1 [expr {$x + 0.27}] [expr {$bus + 0.16}]
+    rect metal2 [expr {$x - 0.4}] [expr {[trim_level vdd] - 0.4}] [expr {$x - 0.14}] [expr {$y + 0.23}]
 
-    # park nfet: gate on STRESS, drain down to the IDUT lane
+    # park nfet: gate on STRESS, drain up to the MIR_G track
     set x [trim_bit_x 7]
     set y [trim_level nfet]
-    trim_at XPKN sky130_fd_pr__nfet_01v8 $x $y {w 0.42 l 0.15 guard 0 topc 0}
+    trim_at XPKN sky130_fd_pr__nfet_01v8 $x $y {w 0.42 l 0.25 guard 0 topc 0}
     load lerbti_trim_row
     select top cell
     set ly [trim_lane_y STRESS]
     rect metal1 [expr {$x - 0.145}] [expr {$ly - 0.16}] [expr {$x + 0.145}] [expr {$y - 0.37}]
     trim_via1 $x $ly
     set vss [trim_level vss]
-    rect metal1 [expr {$x - 0.8}] [expr {$y - 0.19}] [expr {$x - 0.105}] [expr {$y + 0.19}]
-    rect metal1 [expr {$x - 0.8}] [expr {$vss - 0.23}] [expr {$x - 0.5}] [expr {$y + 0.19}]
+    rect metal1 [expr {$x - 0.8}] [expr {$y - 0.21}] [expr {$x - 0.155}] [expr {$y + 0.21}]
+    rect metal1 [expr {$x - 0.8}] [expr {$vss - 0.23}] [expr {$x - 0.5}] [expr {$y + 0.21}]
     trim_tap_spot [expr {$x - 0.65}] $vss
-    set ly [trim_lane_y IDUT]
-    rect metal1 [expr {$x + 0.105}] [expr {$y - 0.19}] [expr {$x + 0.8}] [expr {$y + 0.19}]
-    rect metal1 [expr {$x + 0.5}] [expr {$ly - 0.16}] [expr {$x + 0.8}] [expr {$y + 0.19}]
-    trim_via1 [expr {$x + 0.65}] $ly
+    set mir_g [trim_level mir_g]
+    rect metal1 [expr {$x + 0.155}] [expr {$y - 0.21}] [expr {$x + 0.8}] [expr {$y + 0.21}]
+    rect metal1 [expr {$x + 0.5}] [expr {$y - 0.21}] [expr {$x + 0.8}] [expr {$mir_g + 0.16}]
+    trim_via1 [expr {$x + 0.65}] $mir_g
 }
 
 # NMOS MIRROR
 
-# The four outputs sit in pairs about the diode, a dummy at each end.
+# Seven units of 8/4, each two 4 um fingers about a shared drain: the four outputs in
+# pairs about the diode, a dummy at each end. The gates take contacts on top, onto the
+# MIR_G track, so the sources drop straight to the VSS rail.
 proc trim_mirror {} {
     set units {XMDUM0 XMNM0 XMNM1 XMND XMNM2 XMNM3 XMDUM1}
     set y [trim_level mirror]
     for {set u 0} {$u < 7} {incr u} {
-        trim_at [lindex $units $u] sky130_fd_pr__nfet_01v8 [trim_mirror_x $u] $y {w 2 l 4 guard 0 topc 0}
+        trim_at [lindex $units $u] sky130_fd_pr__nfet_01v8 [trim_mirror_x $u] $y {w 4 l 4 nf 2 guard 0 topc 1 botc 0}
     }
     load lerbti_trim_row
     select top cell
     set vss [trim_level vss]
+    set bottom [expr {$y - 2.0}]
+    set top [expr {$y + 2.0}]
+    set mir_g [trim_level mir_g]
+    set mir_d [trim_level mir_d]
     for {set u 0} {$u < 7} {incr u} {
         set x [trim_mirror_x $u]
+        set unit [lindex $units $u]
 
-        # source down to VSS
-        rect metal1 [expr {$x - 2.3}] [expr {$y - 1.0}] [expr {$x - 2.0}] [expr {$y + 1.0}]
-        trim_via1 [expr {$x - 2.15}] $y
-        rect metal2 [expr {$x - 2.28}] [expr {$vss - 0.5}] [expr {$x - 2.02}] [expr {$y + 0.23}]
-        trim_tap_spot [expr {$x - 2.15}] $vss
-
-        # drain: tied down for the diode and dummies, up to VBP for the outputs
-        rect metal1 [expr {$x + 2.0}] [expr {$y - 1.0}] [expr {$x + 2.3}] [expr {$y + 1.0}]
-        switch -glob -- [lindex $units $u] {
-            XMDUM* {
-                rect metal1 [expr {$x - 2.3}] [expr {$y - 1.39}] [expr {$x - 1.9}] [expr {$y - 0.9}]
-                rect metal1 [expr {$x + 1.9}] [expr {$y - 1.39}] [expr {$x + 2.3}] [expr {$y - 0.9}]
-            }
-            XMND {
-                rect metal1 [expr {$x + 1.9}] [expr {$y - 1.39}] [expr {$x + 2.3}] [expr {$y - 0.9}]
-            }
-            default {
-                set bus [trim_bus_y R]
-                trim_via1 [expr {$x + 2.15}] $y
-                rect metal2 [expr {$x + 2.02}] [expr {$y - 0.23}] [expr {$x + 2.28}] [expr {$bus + 0.39}]
-                trim_via1 [expr {$x + 2.15}] [expr {$bus + 0.16}]
-            }
+        # sources, and a dummy's drain, down to VSS
+        set ties [list [expr {$x - 4.29}] [expr {$x + 4.29}]]
+        if {[string match XMDUM* $unit]} { lappend ties $x }
+        foreach xt $ties {
+            rect metal1 [expr {$xt - 0.115}] [expr {$vss - 0.23}] [expr {$xt + 0.115}] $bottom
+            trim_tap_spot $xt $vss
         }
 
-        # gate bridge to the next active unit
-        if {$u >= 1 && $u <= 4} {
-            rect metal1 [expr {$x + 1.95}] [expr {$y - 1.39}] [expr {$x + 6.0 - 1.95}] [expr {$y - 1.16}]
+        # gates: tied to the sources in a dummy, else up to MIR_G
+        if {[string match XMDUM* $unit]} {
+            rect metal1 [expr {$x - 4.405}] [expr {$top - 0.5}] [expr {$x - 4.0}] [expr {$top + 0.435}]
+            rect metal1 [expr {$x + 4.0}] [expr {$top - 0.5}] [expr {$x + 4.405}] [expr {$top + 0.435}]
+            continue
+        }
+        foreach xg [list [expr {$x - 2.145}] [expr {$x + 2.145}]] {
+            trim_pad_via $xg $mir_g
+        }
+
+        # drain: the diode's up to MIR_G, the outputs' onto MIR_D
+        if {$unit eq "XMND"} {
+            set yd [expr {$top - 0.8}]
+            trim_pad_via $x $yd
+            rect metal2 [expr {$x - 0.13}] [expr {$yd - 0.16}] [expr {$x + 0.13}] $mir_g
+        } else {
+            trim_pad_via $x $mir_d
         }
     }
 
-    # gate feed from the IDUT lane, between the diode and XMNM2
-    set x [expr {[trim_mirror_x 3] + 3.0}]
+    # CASCODES
+    # XMNDC, the IDUT diode over MIR_G, then XMNMC0 to XMNMC3 on MIR_D. Gate contacts at
+    # the bottom onto the IDUT track, drains up to the VBP bus.
+    set names {XMNDC XMNMC0 XMNMC1 XMNMC2 XMNMC3}
+    for {set k 0} {$k < 5} {incr k} {
+        trim_at [lindex $names $k] sky130_fd_pr__nfet_01v8 [trim_cascode_x $k] $y {w 4 l 1 guard 0 topc 0 botc 1}
+    }
+    load lerbti_trim_row
+    select top cell
+    set idut [trim_level idut]
+    set vbp [expr {[trim_bus_y R] + 0.32}]
+    for {set k 0} {$k < 5} {incr k} {
+        set x [trim_cascode_x $k]
+        trim_pad_via $x $idut
+        if {$k == 0} {
+            rect metal1 [expr {$x - 0.76}] $top [expr {$x - 0.53}] [expr {$mir_g + 0.16}]
+            trim_pad_via [expr {$x - 0.645}] $mir_g
+            rect metal1 [expr {$x + 0.38}] [expr {$bottom - 0.435}] [expr {$x + 0.76}] [expr {$bottom + 0.1}]
+        } else {
+            trim_pad_via [expr {$x - 0.645}] $mir_d
+            rect metal1 [expr {$x + 0.53}] $top [expr {$x + 0.76}] $vbp
+        }
+    }
+
+    # TRACKS
+    rect metal2 [expr {[trim_bit_x 7] + 0.49}] [expr {$mir_g - 0.15}] [expr {[trim_cascode_x 0] - 0.485}] [expr {$mir_g + 0.15}]
+    rect metal2 [expr {[trim_mirror_x 1] - 0.16}] [expr {$mir_d - 0.15}] [expr {[trim_cascode_x 4] - 0.485}] [expr {$mir_d + 0.15}]
+    rect metal2 [expr {[trim_idut_x] - 0.16}] [expr {$idut - 0.15}] [expr {[trim_cascode_x 4] + 0.16}] [expr {$idut + 0.15}]
+
+    # IDUT riser from its lane, right of the mirror
+    set x [trim_idut_x]
     set ly [trim_lane_y IDUT]
-    rect metal1 [expr {$x - 0.15}] [expr {$ly - 0.16}] [expr {$x + 0.15}] [expr {$y - 1.16}]
+    rect metal1 [expr {$x - 0.13}] [expr {$ly - 0.16}] [expr {$x + 0.13}] [expr {$idut + 0.16}]
     trim_via1 $x $ly
+    trim_via1 $x $idut
 }
 
 # MIM CAPACITOR
@@ -886,13 +993,14 @@ proc trim_cap {} {
     load lerbti_trim_row
     select top cell
 
-    # Top plate out on metal4 to a metal3 island and down to the IDUT lane. The
-    # island keeps 1.34 um from the MIM (capm.11).
+    # Top plate out on metal4 to a metal3 island, and on metal3 over the VSS rail up to
+    # the mirror's MIR_G track. The island keeps 1.34 um from the MIM (capm.11).
+    set mir_g [trim_level mir_g]
     rect metal4 [expr {$x - 8.7}] [expr {$y - 0.5}] [expr {$x - 5.3}] [expr {$y + 0.5}]
     rect metal3 [expr {$x - 9.5}] [expr {$y - 0.6}] [expr {$x - 7.5}] [expr {$y + 0.6}]
     rect via3 [expr {$x - 8.06}] [expr {$y - 0.16}] [expr {$x - 7.74}] [expr {$y + 0.16}]
-    rect via2 [expr {$x - 9.3}] [expr {$y - 0.15}] [expr {$x - 9.0}] [expr {$y + 0.15}]
-    rect metal2 [expr {$x - 9.3}] 0.0 [expr {$x - 9.0}] [expr {$y + 0.25}]
+    rect metal3 [expr {$x - 9.4}] $y [expr {$x - 8.9}] [expr {$mir_g + 0.25}]
+    rect via2 [expr {$x - 9.3}] [expr {$mir_g - 0.15}] [expr {$x - 9.0}] [expr {$mir_g + 0.15}]
 
     # bottom plate up to the VSS rail
     rect metal3 [expr {$x - 1.0}] [expr {$y + 5.0}] [expr {$x + 1.0}] [expr {$y + 6.6}]
@@ -915,7 +1023,7 @@ proc trim_pins {} {
     pin VBN metal2 0 [expr {$vbn - 0.25}] 1.0 [expr {$vbn + 0.25}]
 
     # lanes
-    set ends [dict create STRESS [trim_bit_x 7] IDUT [expr {[trim_cap_x] - 9.25}]]
+    set ends [dict create STRESS [trim_bit_x 7] IDUT [trim_idut_x]]
     for {set k 0} {$k < 6} {incr k} { dict set ends TRIM$k [trim_bit_x $k] }
     dict for {net x} $ends {
         set y [trim_lane_y $net]
@@ -925,8 +1033,9 @@ proc trim_pins {} {
     trim_via1 2.23 $vbn
 
     # supply rails over their tap strips
-    rect metal2 0 [expr {$vss - 0.5}] [expr {[trim_cap_x] + 1.0}] [expr {$vss + 0.5}]
-    trim_tap p 3.2 [expr {$vss - 0.3}] [expr {[trim_mirror_x 6] + 1.0}] [expr {$vss + 0.3}]
+    set end [expr {[trim_cascode_x 4] + 1.0}]
+    rect metal2 0 [expr {$vss - 0.5}] $end [expr {$vss + 0.5}]
+    trim_tap p 3.2 [expr {$vss - 0.3}] $end [expr {$vss + 0.3}]
     set x [expr {[trim_bit_x 6] + 1.2}]
     rect metal2 0 [expr {$vdd - 0.4}] $x [expr {$vdd + 0.4}]
     trim_tap n 3.6 [expr {$vdd - 0.3}] [expr {$x + 0.2}] [expr {$vdd + 0.3}]
@@ -1394,6 +1503,21 @@ set core_bus {
     IDUT     0.8  inner
     VBN      0.8  inner
 }
+set core_ports {
+    VSS      {inout ground}
+    VDD      {inout power}
+    VSTR     {inout power}
+    IBIAS    {input analog}
+    STRESS   {input signal}
+    RING_EN  {input signal}
+    TRIM0    {input signal}
+    TRIM1    {input signal}
+    TRIM2    {input signal}
+    TRIM3    {input signal}
+    TRIM4    {input signal}
+    TRIM5    {input signal}
+    RING_OUT {output signal}
+}
 set core_rows {lerbti_ring_row lerbti_trim_row lerbti_sense_row}
 set core_row_gap 5.0
 set core_bus_space 0.8
@@ -1429,7 +1553,7 @@ proc core_via2 {x1 y1 x2 y2} {
 }
 
 proc draw_core {} {
-    global core_bus core_rows core_row_gap core_bus_space core_bus_margin
+    global core_bus core_ports core_rows core_row_gap core_bus_space core_bus_margin
 
     # rows, built first as cells of their own
     draw_ring_row
@@ -1487,6 +1611,9 @@ proc draw_core {} {
         }
         if {$kind eq "port"} {
             pin $name metal3 $lx1 0.0 $lx2 0.5
+            lassign [dict get $core_ports $name] direction use
+            port class $direction
+            port use $use
         }
     }
     return $top
@@ -1501,5 +1628,8 @@ draw_core
 load lerbti_core
 select top cell
 gds write build/layout/lerbti_core.gds
+
+# LEF abstract: pins on their own metal3, everything else one obstruction a layer
+lef write build/layout/lerbti_core.lef -hide
 puts "LAYOUT WRITTEN"
 quit -noprompt

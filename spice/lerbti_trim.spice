@@ -6,13 +6,18 @@ XINVP MEAS STRESS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 
 XINVN MEAS STRESS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * NMOS 1:4 MIRROR
-XMND IDUT IDUT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, lambda below 1 %/V
-XMNM0 VBP IDUT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four repeats of the diode unit
-XMNM1 VBP IDUT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNM2 VBP IDUT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNM3 VBP IDUT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPKN IDUT STRESS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror gate parked in stress
-XCNG IDUT VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ mirror gate held to VSS under ripple
+XMNDC IDUT IDUT MIR_G VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode-gate diode, weak inversion
+XMND MIR_G MIR_G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 32 um2 for matching, wide for a low gate voltage
+XMNM0 MIR_D MIR_G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ four repeats of the diode unit
+XMNM1 MIR_D MIR_G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMNM2 MIR_D MIR_G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMNM3 MIR_D MIR_G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMNMC0 VBP IDUT MIR_D VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four repeats of the gate diode, so the drains sit at the diode's
+XMNMC1 VBP IDUT MIR_D VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNMC2 VBP IDUT MIR_D VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNMC3 VBP IDUT MIR_D VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPKN MIR_G STRESS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror gate parked in stress, 0.25 long as it is off while measuring
+XCNG MIR_G VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ mirror gate held to VSS under ripple
 
 * PMOS REFERENCE, 64 UNITS
 XREF0 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 1/12 um, moderate inversion at IDUT/16, MSB step sigma near 0.22 LSB
@@ -79,7 +84,7 @@ XREF60 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 
 XREF61 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XREF62 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XREF63 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPKP VBP MEAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ units parked off in stress
+XPKP VBP MEAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ units parked off in stress
 
 * SWITCH DRIVE
 XTIP0 TRIM_B0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 0.25 long, off in stress whenever its bit is set
