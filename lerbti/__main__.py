@@ -14,6 +14,8 @@ BENCHES = {
     "trim": bench.trim,
     "trigger": bench.trigger,
     "mismatch": bench.mismatch,
+    "trim_mismatch": bench.trim_mismatch,
+    "parks": bench.parks,
     "offset": bias.offset,
     "ibias_step": bias.ibias_step,
     "flow": flow.run,

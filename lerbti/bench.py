@@ -16,6 +16,7 @@ RING_DIODE = "@m.xcore.xring.xmnb.msky130_fd_pr__nfet_01v8[id]"
 TARGET_HZ = 40000 / 4096e-6  # 40,000 counts in a 4096-cycle gate of 1 MHz
 PROBE_CODES = (16, 32, 56)
 TYPICAL_CODE = 32  # code at the target at tt and 27 C, on the drawn core
+CALIBRATION_TEMP_C = 27.0  # a fielded die keeps the code that its calibration found here
 SLOPE_STEP_MV = 6.0
 STEP = "0.5n"
 
@@ -25,6 +26,16 @@ CYCLES = 12
 EDGES = SKIP + CYCLES + 1
 START_US = 0.2
 EDGE_STOP = "stop when v(edge_count) > 0.5"
+
+# Trim range under mismatch: ring currents at a few codes, then two short runs about the target.
+SHORT_SKIP = 2
+SHORT_CYCLES = 6
+SHORT_EDGES = SHORT_SKIP + SHORT_CYCLES + 1
+CURRENT_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+BRACKET_MARGIN = 3  # codes beyond the estimate, so that the two runs bracket the target
+
+PARK_BLOCKS = ("lerbti_sense", "lerbti_trim")
+PARK_PREFIX = "xpk"
 
 
 @dataclass
@@ -171,14 +182,14 @@ def set_supply(volts):
     return [f"alter {source} dc = {volts}" for source in ("vcore", "vstr", "vdrv")]
 
 
-def ring_run(tag, frequency_hz):
+def ring_run(tag, frequency_hz, edges=EDGES):
     """One transient with the ring started at 0.2 us, ended by the edge counter, its output written for the frequency.
 
     The stop time is only a bound for a ring that runs at a quarter of the frequency expected, so a stopped ring
     leaves too few edges and fails the measurement.
     """
     # Steps of 1 ns or more scatter single periods by several percent.
-    bound = START_US + 4 * EDGES / frequency_hz * 1e6
+    bound = START_US + 4 * edges / frequency_hz * 1e6
     return [f"tran {STEP} {bound:.3f}u", f"wrdata {tag}.txt v(ring_out)"]
 
 
@@ -199,10 +210,13 @@ def ring_frequency(corner, tag, cycles=CYCLES, skip=SKIP):
 
 # SHARED STEPS
 
-def ring_probe(corner, core, codes=PROBE_CODES, currents=False):
-    """The ring frequency at a few codes, and on the schematic the DC ring current of every code."""
+def ring_probe(corner, core, codes=PROBE_CODES, currents=False, temp=None):
+    """The ring frequency at a few codes, and on the schematic the DC ring current of every code.
+
+    With temp, the probe runs at that temperature in place of the corner's own.
+    """
     circuit = ring_circuit(corner, core, TYPICAL_CODE)
-    lines = []
+    lines = [] if temp is None else [f"option temp = {temp}"]
     if currents:
         for code in range(64):
             lines += set_code(code, corner.vdd) + ["op", f"let iring = {RING_DIODE}", f"echo iring_{code} = $&iring"]
@@ -218,9 +232,14 @@ def nearest_code(codes, freqs):
     return int(round(measure.code_at_target(codes, freqs, TARGET_HZ)))
 
 
-def target_code(corner, core):
-    _, freqs = ring_probe(corner, core)
+def fielded_code(corner, core):
+    """The code nearest the target at 27 C with the corner's process and supply, which a fielded die keeps."""
+    _, freqs = ring_probe(corner, core, temp=CALIBRATION_TEMP_C)
     return nearest_code(PROBE_CODES, freqs)
+
+
+def fielded_figures(code):
+    return {"code": code, "fielded_code": code, "fielded_code_temp_c": CALIBRATION_TEMP_C}
 
 
 def print_figures(**figures):
@@ -267,36 +286,42 @@ def trim(corner):
 
 def sens(corner):
     core = Core.drawn(corner)
-    code = target_code(corner, core)
+    code = fielded_code(corner, core)
     paths = core.dut_paths()
     shifts = [SLOPE_STEP_MV * step for step in range(12)]
     lines = netlist.delvto_save(paths)
     lines += ["op", f"let vds = v({core.node('xsense.dut_d')}) - v(vstr)", "echo dut_vds = $&vds"]
+    for index, path in enumerate(paths):
+        lines += [f"let dut_gm_{index} = @{path}[gm]", f"echo dut_gm_{index} = $&dut_gm_{index}",
+                  f"let dut_id_{index} = @{path}[id]", f"echo dut_id_{index} = $&dut_id_{index}"]
     lines += shift_runs(paths, shifts, TARGET_HZ)
     log = simulate(corner, "sens", ring_circuit(corner, core, code), lines, edges=True)
     freqs = [ring_frequency(corner, f"shift{index}") for index in range(len(shifts))]
     slopes = measure.local_slopes(shifts, freqs)
+    found = ngspice.values(log)
+    operating = {name: [found[f"dut_{name}_{index}"] for index in range(len(paths))] for name in ("gm", "id")}
     thermal = 8.617333e-5 * (corner.temp + 273.15)
-    vds = abs(ngspice.values(log)["dut_vds"])
-    print_figures(code=code, freq_mhz_0mv=freqs[0] / 1e6, freq_mhz_66mv=freqs[-1] / 1e6,
-                  dut_vds_over_ut=vds / thermal, max_pct_per_mv=max(slopes), min_pct_per_mv=min(slopes))
+    print_figures(**fielded_figures(code), freq_mhz_0mv=freqs[0] / 1e6, freq_mhz_66mv=freqs[-1] / 1e6,
+                  dut_vds_over_ut=abs(found["dut_vds"]) / thermal,
+                  dut_gm_over_id_ut=measure.gm_over_id_ut(operating["gm"], operating["id"], corner.temp),
+                  max_pct_per_mv=max(slopes), min_pct_per_mv=min(slopes))
 
 
 def core_slope(corner):
-    """The drawn core alone: frequency drop from 0 to 20 mV at the code nearest the target."""
+    """The drawn core alone: frequency drop from 0 to 20 mV at the fielded code."""
     core = Core.drawn(corner)
-    code = target_code(corner, core)
+    code = fielded_code(corner, core)
     paths = core.dut_paths()
     lines = netlist.delvto_save(paths) + shift_runs(paths, [0.0, 20.0], TARGET_HZ)
     simulate(corner, "core", ring_circuit(corner, core, code), lines, edges=True)
     freqs = [ring_frequency(corner, f"shift{index}") for index in range(2)]
-    print_figures(code=code, freq_mhz_0mv=freqs[0] / 1e6, freq_mhz_20mv=freqs[1] / 1e6,
+    print_figures(**fielded_figures(code), freq_mhz_0mv=freqs[0] / 1e6, freq_mhz_20mv=freqs[1] / 1e6,
                   slope_pct_per_mv=measure.local_slopes([0.0, 20.0], freqs)[0])
 
 
 def supply(corner):
     core = Core.drawn(corner)
-    code = target_code(corner, core)
+    code = fielded_code(corner, core)
     paths = core.dut_paths()
     lines = netlist.delvto_save(paths)
     for volts in (1.8, 1.7, 1.9):
@@ -307,7 +332,7 @@ def supply(corner):
     runs = {volts: ring_frequency(corner, f"supply{volts}") for volts in (1.8, 1.7, 1.9)}
     slope = measure.local_slopes([0.0, SLOPE_STEP_MV], [runs[1.8], ring_frequency(corner, "slope")])[0]
     errors = [measure.equivalent_shift_mv(runs[1.8], runs[volts], slope) for volts in (1.7, 1.9)]
-    print_figures(code=code, slope_pct_per_mv=slope, freq_mhz_1v8=runs[1.8] / 1e6,
+    print_figures(**fielded_figures(code), slope_pct_per_mv=slope, freq_mhz_1v8=runs[1.8] / 1e6,
                   error_mv_1v7=errors[0], error_mv_1v9=errors[1], error_mv=max(errors))
 
 
@@ -316,7 +341,7 @@ RIPPLED = {"both": ("vcore", "vstr", "vdrv"), "vdd": ("vcore", "vdrv"), "vstr": 
 
 def ripple(corner, rails="both"):
     core = Core.wired(corner)
-    code = target_code(corner, core)
+    code = fielded_code(corner, core)
     paths = core.dut_paths()
     period_us = 1e6 / (TARGET_HZ * 0.6)
     quiet_us = START_US + 106 * period_us
@@ -342,7 +367,7 @@ def ripple(corner, rails="both"):
     f_quiet = measure.edge_frequency(quiet[4:105])
     f_ripple = measure.edge_frequency(noisy[:101])
     slope = measure.local_slopes([0.0, SLOPE_STEP_MV], [f_quiet, ring_frequency(corner, "slope")])[0]
-    print_figures(code=code, slope_pct_per_mv=slope, freq_mhz=f_quiet / 1e6,
+    print_figures(**fielded_figures(code), slope_pct_per_mv=slope, freq_mhz=f_quiet / 1e6,
                   shift_pct=100 * (f_ripple / f_quiet - 1), error_mv=measure.equivalent_shift_mv(f_quiet, f_ripple, slope))
 
 
@@ -382,3 +407,93 @@ def mismatch(corner):
     _, freqs = ring_probe(corner, core, codes=codes)
     print_figures(freq_mhz_code28=freqs[0] / 1e6, freq_mhz_typical_code=freqs[1] / 1e6,
                   code_at_target=measure.code_at_target(codes, freqs, TARGET_HZ))
+
+
+def bracket_lines(vdd):
+    """Control lines that set the trim to the code of the second run and leave it in the variable second.
+
+    The code lies BRACKET_MARGIN codes beyond the one whose ring current is the vector goal, on the side away
+    from the typical code. The ring currents of CURRENT_CODES are read from the variables iring_<code>.
+    """
+    lines = [f"let estimate = {CURRENT_CODES[-1]}", f"if goal lt $iring_{CURRENT_CODES[0]}",
+             f"let estimate = {CURRENT_CODES[0]}", "end"]
+    for low, high in zip(CURRENT_CODES, CURRENT_CODES[1:]):
+        lines += [f"if (goal ge $iring_{low}) and (goal lt $iring_{high})",
+                  f"let estimate = {low} + {high - low} * (goal - $iring_{low}) / ($iring_{high} - $iring_{low})",
+                  "end"]
+    lines += [f"let second = floor(estimate + {BRACKET_MARGIN} + 0.5)", f"if estimate lt {TYPICAL_CODE}",
+              f"let second = floor(estimate - {BRACKET_MARGIN} + 0.5)", "end",
+              "if second gt 63", "let second = 63", "end", "if second lt 1", "let second = 1", "end",
+              'set second = "$&second"']
+    for bit in range(6):
+        lines += [f"let level = {vdd} * (floor($second / {2 ** bit}) - 2 * floor($second / {2 ** (bit + 1)}))",
+                  f"alter vtrim{bit} dc = $&level"]
+    return lines
+
+
+def trim_mismatch(corner):
+    """Code at the target and spare codes of one mismatch sample, from ring currents and two short runs.
+
+    The first run is at the typical code. Its frequency, taken as proportional to the ring current, gives the
+    current at the target, and the ring currents give the code there. The second run lies BRACKET_MARGIN codes
+    beyond that code, so the two runs bracket the target. ngspice chooses that code itself to keep one process.
+    """
+    core = Core.wired(corner)
+    vdd = corner.vdd
+    circuit = fixture(corner, core, TYPICAL_CODE, ring_start(corner), edges=SHORT_EDGES)
+    lines = []
+    for code in CURRENT_CODES:
+        lines += set_code(code, vdd) + ["op", f"let iring = {RING_DIODE}", f'set iring_{code} = "$&iring"',
+                                        f"echo iring_{code} = $&iring"]
+
+    # FIRST RUN
+    lines += set_code(TYPICAL_CODE, vdd) + ["op", f"let iring = {RING_DIODE}", 'set iring_first = "$&iring"',
+                                            "echo iring_first = $&iring"]
+    lines += ring_run("first", TARGET_HZ, SHORT_EDGES)
+    lines += [f"meas tran edge_start when v(ring_out)={vdd / 2} rise={SHORT_SKIP + 1}",
+              f"meas tran edge_end when v(ring_out)={vdd / 2} rise={SHORT_EDGES}",
+              f"let goal = $iring_first * {TARGET_HZ:.6e} * (edge_end - edge_start) / {SHORT_CYCLES}"]
+
+
+    # SECOND RUN
+    lines += bracket_lines(vdd)
+    lines += ["op", f"let iring = {RING_DIODE}", "echo iring_second = $&iring", "echo second_code = $second"]
+    lines += ring_run("second", TARGET_HZ, SHORT_EDGES)
+    log = simulate(corner, "trim_mismatch", circuit, lines, edges=True)
+
+    found = ngspice.values(log)
+    second = int(found["second_code"])
+    table = {code: found[f"iring_{code}"] for code in CURRENT_CODES}
+    table |= {TYPICAL_CODE: found["iring_first"], second: found["iring_second"]}
+    freqs = [ring_frequency(corner, tag, SHORT_CYCLES, SHORT_SKIP) for tag in ("first", "second")]
+    current = measure.current_at_target([table[TYPICAL_CODE], table[second]], freqs, TARGET_HZ)
+    codes = sorted(table)
+    code = measure.code_at_current(codes, [table[one] for one in codes], current)
+    print_figures(first_code=TYPICAL_CODE, second_code=second, freq_mhz_first=freqs[0] / 1e6,
+                  freq_mhz_second=freqs[1] / 1e6, iring_target_na=current * 1e9,
+                  code_at_target=code, spare_codes=measure.spare_codes(code))
+
+
+def park_switches(core):
+    """The park switches of the sense and trim blocks, by the figure that each prints."""
+    switches = {}
+    for block in PARK_BLOCKS:
+        for path in netlist.named_devices(core.texts, core.top, block, PARK_PREFIX):
+            name = f"park_{block.removeprefix('lerbti_')}_{path.split('.')[-2]}_na"
+            if name in switches:
+                raise SystemExit(f"parks: two switches would print {name}")
+            switches[name] = path
+    if not switches:
+        raise SystemExit(f"parks: no {PARK_PREFIX.upper()} device in {', '.join(PARK_BLOCKS)}")
+    return switches
+
+
+def parks(corner):
+    """Drain current of every park switch, off in measure mode, at the typical code with the ring stopped."""
+    core = Core.wired(corner)
+    switches = park_switches(core)
+    lines = ["op"]
+    for index, path in enumerate(switches.values()):
+        lines += [f"let drain = @{path}[id]", f"echo drain_{index} = $&drain"]
+    found = ngspice.values(simulate(corner, "parks", fixture(corner, core, TYPICAL_CODE, "dc 0"), lines))
+    print_figures(**{name: abs(found[f"drain_{index}"]) * 1e9 for index, name in enumerate(switches)})

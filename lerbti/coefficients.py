@@ -53,8 +53,9 @@ def run(corner):
 # GENERATOR
 
 def collect(folder):
-    """The printed terms of every characterisation run under a signoff sim output folder."""
-    logs = sorted(Path(folder).glob("spec/character/*/command.log"))
+    """The printed terms of every characterisation run under a signoff sim output folder, or one per corner."""
+    folder = Path(folder)
+    logs = sorted(folder.glob("spec/character/*/command.log")) + sorted(folder.glob("*/spec/character/*/command.log"))
     if not logs:
         raise SystemExit(f"coefficients: no character runs under {folder}")
     runs = {}
@@ -63,6 +64,8 @@ def collect(folder):
         missing = [name for name in ("code",) + NAMES if name not in found]
         if missing:
             raise SystemExit(f"coefficients: {log} printed no {', '.join(missing)}")
+        if log.parent.name in runs:
+            raise SystemExit(f"coefficients: {folder} holds two runs of {log.parent.name}")
         runs[log.parent.name] = found
     return runs
 

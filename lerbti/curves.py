@@ -26,6 +26,15 @@ def ring_frequencies(folder, names, vdd):
     return np.array(freqs)
 
 
+def run_folder(runs, bench_name, name):
+    """One run's folder, as a single signoff sim leaves it or under the corner's own folder of make curves."""
+    found = [path for path in [runs / "spec" / bench_name / name, *runs.glob(f"*/spec/{bench_name}/{name}")]
+             if path.is_dir()]
+    if len(found) != 1:
+        raise SystemExit(f"curves: {len(found)} runs of {bench_name} {name} under {runs}, need one")
+    return found[0]
+
+
 def figure(caption):
     fig, axes = plt.subplots(figsize=(4.6, 3.3), dpi=110)
     fig.subplots_adjust(left=0.17, right=0.97, top=0.95, bottom=0.27)
@@ -49,7 +58,7 @@ def shift_curves(runs, out):
     fig_f, axes_f = figure(caption)
     fig_s, axes_s = figure(caption)
     for corner in CORNERS:
-        folder = runs / "spec" / "sens" / corner
+        folder = run_folder(runs, "sens", corner)
         freqs = ring_frequencies(folder, [f"shift{index}" for index in range(len(SENS_SHIFTS_MV))], VDD[corner])
         code = int(ngspice.values((folder / "command.log").read_text())["code"])
         axes_f.plot(SENS_SHIFTS_MV, freqs / 1e6, "o-", markersize=3, label=f"{corner}, code {code}")
@@ -72,7 +81,7 @@ def trim_curve(runs, out):
         temp = TEMP[corner]
         line, = axes.semilogy(codes, [params.frequency(code, 0.0, temp, VDD[corner]) / 1e6 for code in codes],
                               label=f"{corner} model")
-        found = ngspice.values((runs / "spec" / "trim" / f"{corner}_temp_{int(temp)}" / "command.log").read_text())
+        found = ngspice.values((run_folder(runs, "trim", f"{corner}_temp_{int(temp)}") / "command.log").read_text())
         axes.semilogy(bench.PROBE_CODES, [found[f"freq_mhz_code{code}"] for code in bench.PROBE_CODES], "o",
                       color=line.get_color(), markersize=4)
     axes.axhline(bench.TARGET_HZ / 1e6, color="black", linewidth=0.8, linestyle="--", label="target")

@@ -184,12 +184,81 @@ def code_at_target(codes, freqs, target):
     return float(np.exp(log_codes[segment] + (x - log_freqs[segment]) * slope))
 
 
+def current_at_target(currents, freqs, target, reach=0.5):
+    """Return the ring current where the log-log line through two runs meets the target frequency.
+
+    A target outside the two runs is extrapolated by at most reach times their span in ln f.
+    """
+    currents = _finite_array(currents, "currents")
+    freqs = _finite_array(freqs, "freqs")
+    target = _positive(target, "target")
+    reach = float(reach)
+    if not (math.isfinite(reach) and reach >= 0):
+        raise ValueError(f"reach must be finite and not negative, got {reach}")
+    if len(currents) != 2 or len(freqs) != 2:
+        raise ValueError(f"need 2 runs, got {len(currents)} currents and {len(freqs)} frequencies")
+    if not (np.all(currents > 0) and np.all(freqs > 0)):
+        raise ValueError("currents and frequencies must be positive")
+    order = np.argsort(currents)
+    log_i, log_f = np.log(currents[order]), np.log(freqs[order])
+    if not (log_i[1] > log_i[0] and log_f[1] > log_f[0]):
+        raise ValueError("the frequency must rise with a distinct, higher current")
+
+    x = math.log(target)
+    span = log_f[1] - log_f[0]
+    beyond = max(log_f[0] - x, x - log_f[1], 0.0)
+    if beyond > reach * span:
+        raise ValueError(f"target {target:.4g} Hz lies {beyond / span:.2f} spans outside the runs "
+                         f"({freqs.min():.4g} to {freqs.max():.4g} Hz)")
+    return float(np.exp(log_i[0] + (x - log_f[0]) * (log_i[1] - log_i[0]) / span))
+
+
+def code_at_current(codes, currents, current):
+    """Return the real code where the current, linear between the given codes, meets current."""
+    codes = _finite_array(codes, "codes")
+    currents = _finite_array(currents, "currents")
+    current = float(current)
+    if len(codes) != len(currents):
+        raise ValueError(f"{len(codes)} codes, {len(currents)} currents")
+    if len(codes) < 2:
+        raise ValueError("need at least 2 points")
+    if not np.all((codes >= 0) & (codes == np.round(codes))):
+        raise ValueError("codes must be integers from 0")
+    if not np.all(np.diff(codes) > 0):
+        raise ValueError("codes are not strictly increasing")
+    if not np.all(np.diff(currents) > 0):
+        raise ValueError("currents do not increase strictly with code")
+    if not currents[0] <= current <= currents[-1]:
+        raise ValueError(f"current {current:.4g} A is outside {currents[0]:.4g} to {currents[-1]:.4g} A "
+                         f"of codes {int(codes[0])} to {int(codes[-1])}")
+    return float(np.interp(current, currents, codes))
+
+
 def spare_codes(code, top=63):
     """Return the codes left between code and the nearer end of 0..top."""
     code = float(code)
     if not math.isfinite(code):
         raise ValueError(f"code is not finite: {code}")
     return min(code, top - code)
+
+
+# OPERATING POINT
+
+def gm_over_id_ut(gms, drains, temp_c):
+    """Return the summed gm over the summed |id| of parallel devices, times kT/q at temp_c."""
+    gms = _finite_array(gms, "gms")
+    drains = _finite_array(drains, "drains")
+    if len(gms) != len(drains) or len(gms) == 0:
+        raise ValueError(f"{len(gms)} gm values, {len(drains)} drain currents")
+    if not np.all(gms > 0):
+        raise ValueError("gm must be positive")
+    current = float(np.sum(np.abs(drains)))
+    if not current > 0:
+        raise ValueError("the devices carry no current")
+    kelvin = float(temp_c) + 273.15
+    if not (math.isfinite(kelvin) and kelvin > 0):
+        raise ValueError(f"temperature {temp_c} C is not physical")
+    return float(np.sum(gms)) / current * 8.617333e-5 * kelvin
 
 
 # DAC STEPS

@@ -278,9 +278,9 @@ class CoreRuns:
 
 
 def whole_core(corner, shifts_mv=COMPARE_SHIFTS_MV):
-    """The drawn core at the code nearest the target: frequency at each shift, with IDUT and IRING before the ring starts."""
+    """The drawn core at its fielded code: frequency at each shift, with IDUT and IRING before the ring starts."""
     core = bench.Core.drawn(corner)
-    code = bench.target_code(corner, core)
+    code = bench.fielded_code(corner, core)
     paths = core.dut_paths()
     probes = {name: netlist.gate_devices(core.texts, core.top, net, NFET, diode=True)
               for name, net in (("idut", IDUT_NET), ("iring", VBN_NET))}
@@ -322,7 +322,7 @@ def run(corner):
     cases = [(core.code, shift, corner.temp, corner.vdd) for shift in COMPARE_SHIFTS_MV]
     model_hz = model_frequencies(corner.folder, params_path, cases)
 
-    figures = {"code": core.code, "sense_fit_residual_pct": params.residual_pct["sense"],
+    figures = {**bench.fielded_figures(core.code), "sense_fit_residual_pct": params.residual_pct["sense"],
                "ring_fit_residual_pct": params.residual_pct["ring"]}
     errors = []
     for index, shift in enumerate(COMPARE_SHIFTS_MV):

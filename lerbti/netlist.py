@@ -3,6 +3,7 @@ import re
 from dataclasses import dataclass, field
 
 KIT_PREFIXES = ("sky130_fd_pr__", "sky130_fd_sc_hd__")
+FET_PREFIXES = ("sky130_fd_pr__nfet", "sky130_fd_pr__pfet")
 
 # Nodes per element letter
 ELEMENT_NODES = {"b": 2, "c": 2, "d": 2, "e": 4, "f": 2, "g": 4, "h": 2,
@@ -119,10 +120,7 @@ def parse(texts):
 
 # HIERARCHY WALK
 
-def gate_devices(texts, top, net, model="sky130_fd_pr__pfet_01v8", diode=False):
-    """Return the sorted ngspice paths of every model device gated by net, or with diode, gated and drained by it."""
-    subckts = parse(texts)
-    model = model.lower()
+def _top(subckts, top):
     top_lines = logical_lines(top)
     if len(top_lines) != 1:
         raise ValueError(f"top must be one instance line: {top!r}")
@@ -133,6 +131,14 @@ def gate_devices(texts, top, net, model="sky130_fd_pr__pfet_01v8", diode=False):
     if len(top_instance.nodes) != len(top_cell.ports):
         raise ValueError(f"{top_instance.name} has {len(top_instance.nodes)} nodes, "
                          f"{top_cell.name} has {len(top_cell.ports)} ports")
+    return top_instance, top_cell
+
+
+def gate_devices(texts, top, net, model="sky130_fd_pr__pfet_01v8", diode=False):
+    """Return the sorted ngspice paths of every model device gated by net, or with diode, gated and drained by it."""
+    subckts = parse(texts)
+    model = model.lower()
+    top_instance, top_cell = _top(subckts, top)
     net = net.lower()
     if net not in top_cell.nets():
         raise ValueError(f"net {net} does not exist in {top_cell.name}")
@@ -169,6 +175,87 @@ def _walk(subckts, cell, path, cells, targets, model, paths, diode):
         # Only ports carry the net into the child. Its other nets are local.
         inner = {port for port, node in zip(child.ports, instance.nodes) if node in targets}
         _walk(subckts, child, where, cells + [child.name], inner, model, paths, diode)
+
+
+def block_instances(texts, top, cell):
+    """Return (instance path, subckt) of every instance of cell below top, in netlist order."""
+    subckts = parse(texts)
+    top_instance, top_cell = _top(subckts, top)
+    cell = cell.lower()
+    if cell not in subckts:
+        raise ValueError(f"subckt {cell} is not defined")
+    found = []
+    _find(subckts, top_cell, [top_instance.name], [top_cell.name], cell, found)
+    if not found:
+        raise ValueError(f"no instance of {cell} under {top_instance.name}")
+    return found
+
+
+def _find(subckts, parent, path, cells, cell, found):
+    for instance in parent.instances:
+        if instance.cell.startswith(KIT_PREFIXES):
+            continue
+        child = subckts.get(instance.cell)
+        where = path + [instance.name]
+        if child is None:
+            raise ValueError(f"subckt {instance.cell} of {'.'.join(where)} is not defined")
+        if child.name in cells:
+            raise ValueError(f"subckt {child.name} instantiates itself at {'.'.join(where)}")
+        if child.name == cell:
+            found.append((where, child))
+        else:
+            _find(subckts, child, where, cells + [child.name], cell, found)
+
+
+def block_gate_devices(texts, top, cell, nets, model="sky130_fd_pr__pfet_01v8"):
+    """Return the sorted paths of every model device gated by one of nets of cell, local or port, in each instance."""
+    subckts = parse(texts)
+    model = model.lower()
+    nets = {nets.lower()} if isinstance(nets, str) else {net.lower() for net in nets}
+    paths = []
+    for where, block in block_instances(texts, top, cell):
+        missing = sorted(nets - block.nets())
+        if missing:
+            raise ValueError(f"net {', '.join(missing)} does not exist in {block.name}")
+        _walk(subckts, block, where, [block.name], nets, model, paths, False)
+    if not paths:
+        raise ValueError(f"no {model} gated by {', '.join(sorted(nets))} in {cell}")
+    return sorted(paths)
+
+
+def diode_stack(texts, cell, net, model="sky130_fd_pr__nfet_01v8"):
+    """Return net and the nets of cell stacked with it through diode-connected model devices, source on drain.
+
+    A cascoded mirror's input is two diodes in series, and its devices are gated by either net.
+    """
+    block = parse(texts).get(cell.lower())
+    if block is None:
+        raise ValueError(f"subckt {cell} is not defined")
+    net, model = net.lower(), model.lower()
+    if net not in block.nets():
+        raise ValueError(f"net {net} does not exist in {block.name}")
+    diodes = [(instance.nodes[0], instance.nodes[2]) for instance in block.instances
+              if instance.cell == model and len(instance.nodes) >= 3 and instance.nodes[0] == instance.nodes[1]]
+    gates = {gate for gate, _ in diodes}
+    stack, grown = {net}, True
+    while grown:
+        grown = False
+        for gate, source in diodes:
+            if source in gates and (gate in stack or source in stack) and not {gate, source} <= stack:
+                stack |= {gate, source}
+                grown = True
+    return sorted(stack)
+
+
+def named_devices(texts, top, cell, prefix):
+    """Return the paths of the kit transistors placed directly in cell whose instance names start with prefix."""
+    prefix = prefix.lower()
+    paths = []
+    for where, block in block_instances(texts, top, cell):
+        for instance in block.instances:
+            if instance.name.startswith(prefix) and instance.cell.startswith(FET_PREFIXES):
+                paths.append("m." + ".".join(where + [instance.name]) + ".m" + instance.cell)
+    return paths
 
 
 # DELVTO SHIFT

@@ -1,9 +1,12 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from lerbti import bias
+from lerbti import bench, bias
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 # ZERO ERROR
@@ -56,3 +59,23 @@ def test_step_response_refuses_a_flat_or_short_record():
         bias.step_response(time, value, 20e-6)
     with pytest.raises(ValueError, match="before and after"):
         bias.step_response(time[:10], value[:10], 20e-6)
+
+
+# MATCHED GROUPS
+
+def test_matched_groups_of_the_schematic():
+    texts = [(ROOT / "spice" / f"lerbti_{block}.spice").read_text() for block in ("mux", "sense", "trim", "ring", "trigger")]
+    groups = bias.matched_groups(bench.Core("lerbti_core_wired", [], texts + [bench.WIRED.read_text()]))
+    assert groups["dut_replica"] == ["m.xcore.xsense.xdut.msky130_fd_pr__pfet_01v8",
+                                     "m.xcore.xsense.xrep.msky130_fd_pr__pfet_01v8"]
+    assert "m.xcore.xsense.xmnb.msky130_fd_pr__nfet_01v8" in groups["ibias_mirror"]
+    assert "m.xcore.xtrim.xmnd.msky130_fd_pr__nfet_01v8" in groups["trim_mirror"]
+    assert all(".xsense." in path and "nfet" in path for path in groups["ibias_mirror"])
+    assert all(".xtrim." in path and "nfet" in path for path in groups["trim_mirror"])
+
+
+def test_a_replaced_dut_takes_the_value_as_its_shift_base():
+    duts = ["m.xcore.xsense.xdut.msky130_fd_pr__pfet_01v8"]
+    lines = bias._set_delvto(duts, {duts[0]: "-1.5e-03", "m.xcore.xsense.xrep.msky130_fd_pr__pfet_01v8": "2e-04"})
+    assert lines == ['set dvt_base_0 = "-1.5e-03"',
+                     "alter @m.xcore.xsense.xrep.msky130_fd_pr__pfet_01v8[delvto] = 2e-04"]

@@ -220,6 +220,68 @@ def test_code_at_target_rejects_bad_input(codes, freqs, target):
         measure.code_at_target(codes, freqs, target)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_current_at_target_on_the_log_log_line_in_either_order(order):
+    # f = K I^2, so the current at 2 MHz is sqrt(2) times that at 1 MHz.
+    currents, freqs = [1e-7, 2e-7][::order], [1e6, 4e6][::order]
+    assert measure.current_at_target(currents, freqs, 2e6) == pytest.approx(1e-7 * math.sqrt(2))
+    assert measure.current_at_target(currents, freqs, 1e6) == pytest.approx(1e-7)
+    assert measure.current_at_target([1e-7, 3e-7], [5e6, 15e6], 7.5e6) == pytest.approx(1.5e-7)
+
+
+def test_current_at_target_extrapolates_only_within_reach():
+    currents, freqs = [1e-7, 2e-7], [1e6, 4e6]
+    assert measure.current_at_target(currents, freqs, 4.5e6) == pytest.approx(1e-7 * math.sqrt(4.5))
+    assert measure.current_at_target(currents, freqs, 0.8e6) == pytest.approx(1e-7 * math.sqrt(0.8))
+    with pytest.raises(ValueError, match="outside the runs"):
+        measure.current_at_target(currents, freqs, 20e6)
+    with pytest.raises(ValueError, match="outside the runs"):
+        measure.current_at_target(currents, freqs, 0.2e6)
+    with pytest.raises(ValueError, match="outside the runs"):
+        measure.current_at_target(currents, freqs, 4.5e6, reach=0)
+
+
+@pytest.mark.parametrize("currents, freqs, target", [
+    ([1e-7], [1e6], 1e6),
+    ([1e-7, 2e-7, 3e-7], [1e6, 2e6, 3e6], 2e6),
+    ([1e-7, 2e-7], [4e6, 1e6], 2e6),
+    ([1e-7, 1e-7], [1e6, 4e6], 2e6),
+    ([1e-7, 2e-7], [1e6, 1e6], 1e6),
+    ([0, 2e-7], [1e6, 4e6], 2e6),
+    ([1e-7, 2e-7], [-1e6, 4e6], 2e6),
+    ([1e-7, float("nan")], [1e6, 4e6], 2e6),
+    ([1e-7, 2e-7], [1e6, 4e6], 0),
+])
+def test_current_at_target_rejects_bad_input(currents, freqs, target):
+    with pytest.raises(ValueError):
+        measure.current_at_target(currents, freqs, target)
+
+
+def test_code_at_current_between_codes():
+    codes = [0, 8, 16, 32]
+    currents = [0.0, 80e-9, 160e-9, 320e-9]
+    assert measure.code_at_current(codes, currents, 100e-9) == pytest.approx(10)
+    assert measure.code_at_current(codes, currents, 240e-9) == pytest.approx(24)
+    assert measure.code_at_current(codes, currents, 0.0) == pytest.approx(0)
+    assert measure.code_at_current(codes, currents, 320e-9) == pytest.approx(32)
+
+
+@pytest.mark.parametrize("codes, currents, current", [
+    ([0, 8, 16], [0.0, 80e-9, 160e-9], 170e-9),
+    ([8, 16], [80e-9, 160e-9], 40e-9),
+    ([0, 8, 16], [0.0, 90e-9, 80e-9], 50e-9),
+    ([0, 16, 8], [0.0, 80e-9, 160e-9], 50e-9),
+    ([0, 8.5], [0.0, 80e-9], 50e-9),
+    ([-8, 8], [0.0, 80e-9], 50e-9),
+    ([8], [80e-9], 80e-9),
+    ([0, 8, 16], [0.0, 80e-9], 50e-9),
+    ([0, 8], [0.0, float("nan")], 50e-9),
+])
+def test_code_at_current_rejects_bad_input(codes, currents, current):
+    with pytest.raises(ValueError):
+        measure.code_at_current(codes, currents, current)
+
+
 def test_spare_codes():
     assert measure.spare_codes(10) == 10
     assert measure.spare_codes(50) == 13
@@ -229,6 +291,32 @@ def test_spare_codes():
     assert measure.spare_codes(20, top=31) == 11
     with pytest.raises(ValueError):
         measure.spare_codes(float("nan"))
+
+
+# OPERATING POINT
+
+def test_gm_over_id_in_weak_inversion_is_one_over_n():
+    # gm = Id / (n UT) at a slope factor of 1.4, for two fingers of a pfet (negative drain current).
+    thermal = 8.617333e-5 * 300.15
+    drains = [-40e-9, -60e-9]
+    gms = [40e-9 / (1.4 * thermal), 60e-9 / (1.4 * thermal)]
+    assert measure.gm_over_id_ut(gms, drains, 27.0) == pytest.approx(1 / 1.4)
+    assert measure.gm_over_id_ut(gms, [40e-9, 60e-9], 27.0) == pytest.approx(1 / 1.4)
+    assert measure.gm_over_id_ut(gms[:1], drains[:1], 100.0) == pytest.approx(373.15 / 300.15 / 1.4)
+
+
+@pytest.mark.parametrize("gms, drains, temp", [
+    ([1e-6, 1e-6], [1e-8], 27.0),
+    ([], [], 27.0),
+    ([1e-6], [0.0], 27.0),
+    ([-1e-6], [1e-8], 27.0),
+    ([float("nan")], [1e-8], 27.0),
+    ([1e-6], [1e-8], -300.0),
+    ([1e-6], [1e-8], float("inf")),
+])
+def test_gm_over_id_rejects_bad_input(gms, drains, temp):
+    with pytest.raises(ValueError):
+        measure.gm_over_id_ut(gms, drains, temp)
 
 
 # DAC STEPS

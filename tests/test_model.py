@@ -96,6 +96,39 @@ def test_collect_fails_on_a_missing_term(tmp_path):
         coefficients.collect(tmp_path)
 
 
+def write_run(folder, code):
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(f"code = {code}\n" + "".join(f"{name} = 1.5\n" for name in coefficients.NAMES))
+
+
+def test_collect_reads_one_folder_per_corner(tmp_path):
+    for corner, code in (("tt_1v7", 31), ("sf_1v9", 42)):
+        write_run(tmp_path / corner / "spec" / "character" / corner, code)
+    runs = coefficients.collect(tmp_path)
+    assert sorted(runs) == ["sf_1v9", "tt_1v7"]
+    assert runs["sf_1v9"]["code"] == 42 and runs["tt_1v7"]["ratio_t1"] == 1.5
+
+
+def test_collect_refuses_a_corner_run_twice(tmp_path):
+    write_run(tmp_path / "spec" / "character" / "tt_1v7", 31)
+    write_run(tmp_path / "tt_1v7" / "spec" / "character" / "tt_1v7", 32)
+    with pytest.raises(SystemExit, match="two runs of tt_1v7"):
+        coefficients.collect(tmp_path)
+
+
+def test_collect_fails_without_runs(tmp_path):
+    with pytest.raises(SystemExit, match="no character runs"):
+        coefficients.collect(tmp_path)
+
+
+def test_generated_file_lists_its_runs(tmp_path):
+    runs = {"tt_1v7": {"code": 31}, "fs_1v8": {"code": 24}}
+    fits = {name: [1.0, 0.5] for name in coefficients.NAMES}
+    worst = {name: 0.0 for name in coefficients.NAMES}
+    coefficients.write(tmp_path / "coefficients.toml", runs, fits, worst)
+    assert "# Runs: tt_1v7 code 31, fs_1v8 code 24\n" in (tmp_path / "coefficients.toml").read_text()
+
+
 def test_fit_terms_needs_two_codes():
     terms = {name: 1.0 for name in coefficients.NAMES}
     with pytest.raises(SystemExit, match="distinct codes"):

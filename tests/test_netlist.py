@@ -131,3 +131,61 @@ def test_delvto_rejects_bad_input():
         netlist.delvto_lines([], 0.01)
     with pytest.raises(ValueError):
         netlist.delvto_lines(PATHS, float("nan"))
+
+
+# BLOCK FINDERS
+
+MIRRORS = (CASES / "mirror_blocks.spice").read_text()
+MIRROR_TOP = "xtop vdd vss in1 in2 out1 out2 en mirror_top"
+NFET = "sky130_fd_pr__nfet_01v8"
+
+
+def test_block_instances_finds_every_instance_in_order():
+    found = netlist.block_instances([MIRRORS], MIRROR_TOP, "cascode_mirror")
+    assert [where for where, _ in found] == [["xtop", "xleft"], ["xtop", "xright"]]
+    assert found[0][1].name == "cascode_mirror"
+
+
+def test_block_instances_refuse_a_missing_block():
+    with pytest.raises(ValueError, match="not defined"):
+        netlist.block_instances([MIRRORS], MIRROR_TOP, "no_such_block")
+    with pytest.raises(ValueError, match="no instance of pair"):
+        netlist.block_instances([MIRRORS], "xp vdd vss in out en plain_mirror", "pair")
+
+
+def test_diode_stack_joins_a_cascode_diode_to_the_mirror_diode():
+    assert netlist.diode_stack([MIRRORS], "cascode_mirror", "in") == ["gate", "in"]
+    assert netlist.diode_stack([MIRRORS], "cascode_mirror", "gate") == ["gate", "in"]
+    assert netlist.diode_stack([MIRRORS], "cascode_mirror", "out") == ["out"]
+    assert netlist.diode_stack([MIRRORS], "plain_mirror", "in") == ["in"]
+
+
+def test_diode_stack_refuses_an_unknown_net_or_cell():
+    with pytest.raises(ValueError, match="does not exist"):
+        netlist.diode_stack([MIRRORS], "cascode_mirror", "bias_n")
+    with pytest.raises(ValueError, match="not defined"):
+        netlist.diode_stack([MIRRORS], "no_such_block", "in")
+
+
+def test_block_gate_devices_of_a_stack_in_each_instance_and_its_children():
+    paths = netlist.block_gate_devices([MIRRORS], MIRROR_TOP, "cascode_mirror", ["in", "gate"], NFET)
+    expected = [f"m.xtop.{side}.{name}.m{NFET}" for side in ("xleft", "xright")
+                for name in ("xcasd", "xd", "xm", "xmc", "xsub.xa")]
+    assert paths == sorted(expected)
+    assert netlist.block_gate_devices([MIRRORS], MIRROR_TOP, "plain_mirror", "in", NFET) == [
+        f"m.xtop.xplain.xcopy.m{NFET}", f"m.xtop.xplain.xdiode.m{NFET}"]
+
+
+def test_block_gate_devices_refuse_an_unknown_or_ungated_net():
+    with pytest.raises(ValueError, match="does not exist"):
+        netlist.block_gate_devices([MIRRORS], MIRROR_TOP, "plain_mirror", ["in", "gate"], NFET)
+    with pytest.raises(ValueError, match="no sky130_fd_pr__nfet_01v8 gated by out"):
+        netlist.block_gate_devices([MIRRORS], MIRROR_TOP, "plain_mirror", "out", NFET)
+
+
+def test_named_devices_keep_transistors_placed_in_the_block():
+    assert netlist.named_devices([MIRRORS], MIRROR_TOP, "plain_mirror", "XPK") == [
+        f"m.xtop.xplain.xpkn.m{NFET}", "m.xtop.xplain.xpkp.msky130_fd_pr__pfet_01v8"]
+    assert netlist.named_devices([MIRRORS], MIRROR_TOP, "cascode_mirror", "xpk") == [
+        f"m.xtop.xleft.xpkn.m{NFET}", f"m.xtop.xright.xpkn.m{NFET}"]
+    assert netlist.named_devices([MIRRORS], MIRROR_TOP, "pair", "xpk") == []

@@ -23,7 +23,7 @@ The three techniques of the design are in the first circuit:
 
 The whole `signoff run` of each configuration that `.ci/run` makes was run in a clean clone of these sources (1,219 s and 1,618 s of wall time on eight cores in two runs of the same circuits, with the same figures). Both `signoff/lerbti.toml` and `signoff/lerbti_core.toml` ended SIGNOFF PASS: every binding row held, the three planted faults of the first and the layout fault of the second were caught, and the core has zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match.
 
-The figure of every row at each corner, with its bench and the netlist it ran on (extracted layout, schematic or model), is in the results table of doc/datasheet.md. The drawn core is 21,498 um2:
+The figure of every row at each corner, with its bench and the netlist it ran on (extracted layout, schematic or model), is in the results table of doc/datasheet.md. The drawn core is 22,589 um2:
 
 ![lerbti_core as drawn](doc/lerbti_core.png)
 
@@ -46,11 +46,11 @@ make layout   # draws lerbti_core with Magic into build/layout/lerbti_core.gds
 make test     # installs numpy and pytest and passes the tests (python3 -m pytest -q tests)
 ```
 
-`.ci/run` builds everything from source (the controller for d_cosim and the core's layout), runs `signoff run` on each configuration in signoff/ (which also hardens the controller through flow/run.sh), runs the tests and prints signoff/pending. Longer runs are make targets whose results are recorded in doc/design_notes.md: `make wake`, `make trigger`, `make mismatch`, `make ripple_rails` and `make crossings` (the corners of crossings/lerbti.toml, which CI does not run). Generated files are committed with the target that makes them:
+`.ci/run` builds everything from source (the controller for d_cosim and the core's layout), runs `signoff run` on each configuration in signoff/ (which also hardens the controller through flow/run.sh), runs the tests and prints signoff/pending. Longer runs are make targets whose results are recorded in doc/design_notes.md: `make wake`, `make trigger`, `make mismatch`, `make ripple_rails`, `make parks` (the leakage of the park switches at ff_hot) and `make crossings` (the corners of crossings/lerbti.toml, which CI does not run). These targets and the generators below run one `signoff sim` for each corner, each into a folder of its own under build/, and print a line as each corner's run starts and ends, with its printout after it. Generated files are committed with the target that makes them:
 
 | Target | Writes | From |
 |---|---|---|
-| `make coefficients` | lerbti/readout_coefficients.toml | the character bench at tt, sf and fs, 1.7 to 1.9 V (characterisation/lerbti.toml) |
+| `make coefficients` | lerbti/readout_coefficients.toml | the character bench at tt, 1.7 and 1.9 V, and at sf and fs, 1.7 to 1.9 V (characterisation/lerbti.toml). tt at 1.8 V is left out, as row readout_zero is judged there |
 | `make model_params` | tests/cases/model/*.params | the model bench at tt, ss_cold and ff_hot, for the controller bench |
 | `make curves` | doc/curve_*.png | the sens and trim benches and the model parameters |
 | `make png` | doc/lerbti_core.png | the built layout |
