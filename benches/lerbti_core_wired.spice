@@ -8,10 +8,10 @@ XRING VDD VSS RING_EN VBN VRING RING_N0 RING_N1 RING_N2 RING_N3 RING_NODE lerbti
 XTRIG VDD VSS VRING VBN RING_EN RING_NODE RING_OUT lerbti_trigger
 
 * WIRE LOADS, ROUNDED FROM THE DRAWN CORE'S EXTRACTION AT TT
-CW_VG VG VSS 72f
-CW_DG DUT_GATE VSS 38f
+CW_VG VG VSS 92f
+CW_DG DUT_GATE VSS 52f
 CW_SH STRESS_HB VSS 21f
-CW_IDUT IDUT VSS 49f
+CW_IDUT IDUT VSS 53f
 CW_VBN VBN VSS 31f
 CW_VRING VRING VSS 6f
 CW_N0 RING_N0 VSS 2.7f $ ring stage nodes, beside their MIM

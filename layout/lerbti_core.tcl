@@ -177,7 +177,6 @@ proc draw_sense_row {} {
     set gate_stress_hb 16.8
     set vdd_y 20.0
     set tap_low_y 18.8
-    set tap_high_y 33.4
 
     # right of the VSTR spine the mux tracks carry the mirror nets
     set mid_mir_c $mid_vstr
@@ -186,10 +185,11 @@ proc draw_sense_row {} {
     set low_bias_c $low_shared
 
     set finger_bottom 21.0
-    set finger_width 8
+    set finger_width 16
     set cascode_width 4
     set finger_top [expr {$finger_bottom + $finger_width}]
     set cascode_top [expr {$finger_bottom + $cascode_width}]
+    set tap_high_y [expr {$finger_top + 4.4}]
     set bus_low 19.55                       ;# VG below the DUT and replica, STRESS_HB below the parks
     set bus_high 20.15                      ;# DUT_GATE below the DUT and replica, VC below the cascodes
     lassign [lmap step {0 1 2 3 4 5} {expr {$finger_top + 0.65 + 0.6 * $step}}] \
@@ -197,7 +197,6 @@ proc draw_sense_row {} {
 
     set x_mux_inverter 4.5
     set x_vdd_tap 5.5
-    set x_meas_inverter 6.5
     set x_stress_riser 3.0
     set x_stress_b_riser 5.5
     set x_shifter1 10.0
@@ -245,7 +244,7 @@ proc draw_sense_row {} {
     # NFET ROW, GATE CONTACTS DOWN
     set gate_down {topc 0 botc 1 guard 0}
     foreach {instance x w l} [list \
-            mux_invn $x_mux_inverter 0.42 0.15  sense_invn $x_meas_inverter 0.42 0.15 \
+            mux_invn $x_mux_inverter 0.42 0.15 \
             mux_lsn1 $x_shifter1 1 0.15         mux_lsn2 $x_shifter2 1 0.15 \
             mux_tg2n $x_tg2 0.42 0.15           mux_tg1n $x_tg1 0.42 0.15 \
             sense_pkn $x_pkn 0.42 0.25          sense_mnbc $x_mnbc 4 1 \
@@ -265,7 +264,7 @@ proc draw_sense_row {} {
     # PFET ROW, GATE CONTACTS UP
     set gate_up {topc 1 botc 0 guard 0}
     foreach {instance x w l} [list \
-            mux_invp $x_mux_inverter 0.84 0.25  sense_invp $x_meas_inverter 0.84 0.25 \
+            mux_invp $x_mux_inverter 0.84 0.25 \
             mux_lsp1 $x_shifter1 0.42 0.5       mux_lsp2 $x_shifter2 0.42 0.5 \
             mux_tg2p $x_tg2 0.42 0.15           mux_tg1p $x_tg1 0.42 0.25 \
             sense_swb $x_swb 1 0.25] {
@@ -310,7 +309,7 @@ proc draw_sense_row {} {
     # VSS
     pin VSS metal2 0 [expr {$rail_y - 0.3}] 1.0 [expr {$rail_y + 0.3}]
     rect metal2 0 [expr {$rail_y - 0.3}] $nfet_right [expr {$rail_y + 0.3}]
-    set sources [list [expr {$x_mux_inverter + 0.22}] [expr {$x_meas_inverter - 0.22}] \
+    set sources [list [expr {$x_mux_inverter + 0.22}] \
         [expr {$x_shifter1 - 0.22}] [expr {$x_shifter2 - 0.22}] [expr {$x_pkn - 0.27}]]
     for {set k 0} {$k < 7} {incr k} {
         set x [expr {$mirror_x0 + $k * $mirror_pitch}]
@@ -331,24 +330,19 @@ proc draw_sense_row {} {
     sense_mcon $x_vdd_tap [expr {$pfet_bottom + 0.42}]
     sense_via1 $x_vdd_tap $vdd_y
     rect metal1 [expr {$x_mux_inverter + 0.105}] [expr {$pfet_bottom + 0.25}] \
-        [expr {$x_meas_inverter - 0.105}] [expr {$pfet_bottom + 0.5}]
+        [expr {$x_vdd_tap + 0.13}] [expr {$pfet_bottom + 0.5}]
 
     # STRESS INVERTERS
-    # MEAS drives no gate of this block, so its output line stays on metal1.
-    foreach x [list [expr {$x_mux_inverter - 0.22}] [expr {$x_meas_inverter + 0.22}]] {
-        sense_m1 $x [expr {$nfet_bottom + 0.2}] [expr {$pfet_bottom + 0.3}] 0.23
-    }
+    sense_m1 [expr {$x_mux_inverter - 0.22}] [expr {$nfet_bottom + 0.2}] [expr {$pfet_bottom + 0.3}] 0.23
     sense_via1 [expr {$x_mux_inverter - 0.22}] $mid_inverter
     sense_track $mid_inverter [list [expr {$x_mux_inverter - 0.22}] $x_stress_b_riser]
     sense_riser $x_stress_b_riser [list $low_shared $mid_inverter]
 
     pin STRESS metal2 0 [expr {$gate_stress_hb - 0.25}] 1.0 [expr {$gate_stress_hb + 0.25}]
-    sense_m2 $gate_stress_hb 0 [expr {$x_meas_inverter + 0.16}]
+    sense_m2 $gate_stress_hb 0 [expr {$x_mux_inverter + 0.16}]
     sense_riser $x_stress_riser [list $low_stress $gate_stress_hb]
-    foreach x [list $x_mux_inverter $x_meas_inverter] {
-        sense_m1 $x [expr {$pfet_bottom + 1.1}] [expr {$gate_stress_hb + 0.16}]
-        sense_via1 $x $gate_stress_hb
-    }
+    sense_m1 $x_mux_inverter [expr {$pfet_bottom + 1.1}] [expr {$gate_stress_hb + 0.16}]
+    sense_via1 $x_mux_inverter $gate_stress_hb
 
     # LEVEL SHIFTER
     # shared drain lines
@@ -386,7 +380,7 @@ proc draw_sense_row {} {
 
     # CONTROL GATE TRACKS
     set gate_pad_y [expr {$nfet_bottom - 0.32}]
-    foreach {x y} [list $x_mux_inverter $low_stress $x_meas_inverter $low_stress $x_shifter1 $low_stress \
+    foreach {x y} [list $x_mux_inverter $low_stress $x_shifter1 $low_stress \
             $x_pkn $low_stress $x_shifter2 $low_shared $x_tg2 $low_shared $x_tg1 $low_stress_hb \
             $x_mnbc $low_bias_c $x_mnrc $low_bias_c $x_mncc $low_bias_c] {
         sense_m1 $x [expr {$y - 0.16}] $gate_pad_y
