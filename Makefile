@@ -53,9 +53,9 @@ sensor: deps cosim
 test: deps cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim layout
-	signoff run $(CONFIG)
-	signoff run $(CORE_CONFIG)
+signoff: deps cosim layout
+	signoff run $(CONFIG) -j $$(nproc)
+	signoff run $(CORE_CONFIG) -j $$(nproc)
 
 clean:
 	rm -rf build

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn, and a second set of cases was worked through the
 plan and the specification later. A third reading (R13 to R17) took the measured schematic figures
-into the plan for the drawn core, the model, the readout and the controller's flow. Each row gives the failing case, its severity, the fix taken, and
-the run or test that covers it. Figures come from the schematic unless a row says otherwise.
+into the plan for the drawn core, the model, the readout and the controller's flow. A review of the
+first release and of the plan for the second (R18 to R37) followed; the rows below cover the findings
+on margin, the fielded code, the coefficients, the abstract and the documents. Each row gives the
+failing case, its severity, the fix taken, and the run or test that covers it. Figures come from the schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -81,8 +83,8 @@ the run or test that covers it. Figures come from the schematic unless a row say
    * - R11
      - DUT to replica offset reads as a temperature error after a 27 C calibration.
      - Medium
-     - DUT and replica are 32 um2 each (sigma 1.0 mV from the kit's mismatch model), drawn as
-       interleaved single fingers in a common-centroid row with a dummy at each end.
+     - DUT and replica are 256 um2 each (256/1 um since the second release, sigma about 0.35 mV from the
+       kit's mismatch model), drawn as 16 um fingers in a common-centroid row with a dummy at each end.
      - Row offset_zero (bench offset, 20 fixed seeds: the zero error at 0 and 100 C that the mismatch
        of DUT, replica and mirrors leaves after a 27 C calibration, at most 1.5 mV); row readout_zero
        (model, no mismatch) at every corner
@@ -90,8 +92,8 @@ the run or test that covers it. Figures come from the schematic unless a row say
      - The cascode bias leaves the DUT in triode, so the slope falls below the sensitivity row.
      - High
      - The cascode-bias diode is 0.42/8 um against a 16/0.5 um cascode (W/L ratio 1/600).
-     - Bench sens prints dut_vds_over_ut at each corner on the extracted core (8.7 at tt, 7.8 at
-       ss_cold, 8.8 at ff_hot)
+     - Bench sens prints dut_vds_over_ut at each corner on the extracted core (9.0 at tt, 8.4 at
+       ss_cold, 9.0 at ff_hot in the CI run of the second release)
    * - C1
      - A read with a stopped ring (trim code 0) hangs the controller or returns the previous count.
      - High
@@ -172,4 +174,70 @@ the run or test that covers it. Figures come from the schematic unless a row say
      - Low
      - The dispatch has a module of its own (python3 -m lerbti BENCH).
      - tests/test_bench.py checks that every command of the configuration has a bench
-
+   * - R18
+     - DUT and replica of 32/1 um sit near moderate inversion at 100 nA (gm/Id x UT of 0.51 at 27 C
+       and 0.61 at 100 C), which leaves offset_zero at 1.49 mV and the stretch row at 1.54 %/mV.
+     - Medium
+     - DUT and replica at 256/1 um, eight times the W/L and the area, in one common-centroid row of
+       16 um fingers with a dummy at each end; the IBIAS and trim mirrors grew to 8/4 um, where the
+       offset bench put the rest of the share.
+     - Rows sensitivity and offset_zero; bench sens prints dut_gm_over_id_ut (0.63, 0.58 and 0.71 at tt, ss_cold and ff_hot on the extracted core, 0.71 at tt and 100 C); the stretch
+       row's figure and the three attempts in doc/design_notes.md
+   * - R19
+     - The VG, VC and VBP parks are off at 0.15 um in measure mode and leak 1.9 to 2.6 nA each at
+       ff_hot, about 1.2 mV of zero error that a calibration cannot remove.
+     - Medium
+     - Every park that is off in measure mode (XPKN, XPKC, XPKG, and the trim's XPKN and XPKP) is
+       0.25 um long.
+     - ``make parks`` (bench parks, ff_hot, schematic operating point): 0.013 to 0.062 nA each, against 1.9 to 2.6 nA at 0.15 um; row readout_zero
+   * - R20
+     - The sens, supply, ripple and core benches judge the code nearest the target at the corner's own
+       temperature, which no fielded die uses.
+     - Medium
+     - Those benches and the model's whole-core runs find the code nearest the target at 27 C with the
+       corner's process and supply, then run at the corner's temperature; the stretch row runs at
+       tt's 27 C code.
+     - Figures fielded_code and fielded_code_temp_c beside each of those rows (35, 41 and 28 on the extracted core)
+   * - R21
+     - NMOS mirror drains sit 0.3 to 0.45 V from their diodes, and the kit's nfet at L = 4 um moves
+       about 9 %/V, so the copies follow VDD and VSTR.
+     - Medium
+     - Both NMOS mirrors are cascoded from a diode stacked on their input, so each drain sits within
+       4 mV of its diode's; the comment on their output resistance was mended.
+     - Row supply at every corner on the extracted core (0.78, 0.41 and 0.40 mV at tt, ss_cold and ff_hot against the 1 mV aim)
+   * - R22
+     - The trim range is judged on the nominal die only, while mismatch moves the code at the target
+       by about 3.4 codes (sigma).
+     - Medium
+     - A row of our own, trim_range_mismatch: 20 fixed-seed samples at ss_cold and ff_hot, at least
+       four codes spare, from DC ring currents and two short ring runs for each sample.
+     - Row trim_range_mismatch (least 10.8 codes spare at ss_cold and 17.7 at ff_hot)
+   * - R25
+     - readout_zero at tt is judged on the conversion's own fitting data, since the coefficients
+       include tt at 1.8 V.
+     - Low
+     - ``make coefficients`` takes tt at 1.7 and 1.9 V and sf and fs at 1.7 to 1.9 V, never tt at
+       1.8 V; the generated file lists the runs that it used.
+     - Row readout_zero at tt; tests/test_character.py fails if the characterisation holds tt at
+       1.8 V
+   * - R30
+     - The macro cannot be placed by a user: no LEF and no pin map.
+     - Medium
+     - layout/lerbti_core.tcl writes a LEF abstract (pins on their metal, the rest as obstruction),
+       which signoff/lerbti_core.toml names; the datasheet gives the pin map.
+     - signoff's lef check on lerbti_core
+   * - R32
+     - The README has no results table and the notes give stale figures.
+     - Low
+     - The README opens with the IP, its block diagram and its results table; the datasheet and the
+       notes take their figures from the last CI run and name it.
+     - Read at each release
+   * - R37
+     - The margin levers give less than planned: a larger ring alpha needs about 2.75 times the
+       period, and the DUT and replica are only about half of offset_zero's sigma at 100 C.
+     - Medium
+     - Each attempt on the stretch row was budgeted against the power, supply and trim rows, and only
+       the one that keeps every row stayed; the offset bench prints each matched pair's share.
+     - Stretch row sensitivity_hot (printed, 1.85 %/mV on the extracted core) with three attempts in
+       doc/design_notes.md; row offset_zero with share_dut_replica, share_ibias_mirror and
+       share_trim_mirror

@@ -454,7 +454,6 @@ def trim_mismatch(corner):
               f"meas tran edge_end when v(ring_out)={vdd / 2} rise={SHORT_EDGES}",
               f"let goal = $iring_first * {TARGET_HZ:.6e} * (edge_end - edge_start) / {SHORT_CYCLES}"]
 
-
     # SECOND RUN
     lines += bracket_lines(vdd)
     lines += ["op", f"let iring = {RING_DIODE}", "echo iring_second = $&iring", "echo second_code = $second"]

@@ -53,8 +53,8 @@ def save(fig, axes, path):
 # CURVES
 
 def shift_curves(runs, out):
-    caption = (f"Extracted core, code nearest the target. Run: signoff sim signoff/lerbti.toml sens "
-               f"--corner {','.join(CORNERS)} --out {runs}")
+    caption = (f"Extracted core at the fielded code (nearest the target at 27 C), each corner's temperature. "
+               f"Run: make curves, signoff sim signoff/lerbti.toml sens for {', '.join(CORNERS)} into {runs}/CORNER")
     fig_f, axes_f = figure(caption)
     fig_s, axes_s = figure(caption)
     for corner in CORNERS:
@@ -73,7 +73,7 @@ def shift_curves(runs, out):
 
 def trim_curve(runs, out):
     caption = (f"Lines: model, tests/cases/model/*.params (make model_params), at each corner's temperature. Points: schematic, "
-               f"signoff sim signoff/lerbti.toml trim --corner {','.join(CORNERS)} --out {runs}")
+               f"make curves, signoff sim signoff/lerbti.toml trim for {', '.join(CORNERS)} into {runs}/CORNER")
     fig, axes = figure(caption)
     codes = np.arange(1, 64)
     for corner in CORNERS:

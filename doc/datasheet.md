@@ -1,8 +1,8 @@
 # lerbti datasheet
 
-lerbti is an NBTI wear sensor macro in SKY130 for the compute tiles of a processor. A pfet_01v8 DUT is stressed with its gate at ground and its source and well on the stress rail VSTR. For a read, the DUT is biased near weak inversion at the gate-source voltage of an unstressed replica, so its current falls exponentially with its threshold shift. A 6-bit trim mirror copies that current into a five-stage ring starved on its pull-down, a starved Schmitt trigger squares the ring, and the controller counts it over a gate of 16 to 4096 cycles of a 1 MHz clock. The sensitivity is about 1.7 %/mV of threshold shift at 27 C.
+lerbti is an NBTI wear sensor macro in SKY130 for the compute tiles of a processor. A pfet_01v8 DUT is stressed with its gate at ground and its source and well on the stress rail VSTR. For a read, the DUT is biased in weak inversion at the gate-source voltage of an unstressed replica, so its current falls exponentially with its threshold shift. A 6-bit trim mirror copies that current into a five-stage ring starved on its pull-down, a starved Schmitt trigger squares the ring, and the controller counts it over a gate of 16 to 4096 cycles of a 1 MHz clock. The sensitivity is about 2.2 %/mV of threshold shift at 27 C and 1.8 %/mV at 100 C.
 
-The macro is two parts. lerbti_core is the analog core, drawn as one layout of 21,498 um2. lerbti_ctrl is the controller in SystemVerilog, hardened with the stock OpenROAD flow on sky130hd.
+The macro is two parts. lerbti_core is the analog core, drawn as one layout of 181.8 by 132.25 um (24,043 um2). lerbti_ctrl is the controller in SystemVerilog, hardened with the stock OpenROAD flow on sky130hd.
 
 ## Block diagram
 
@@ -25,7 +25,7 @@ The macro is two parts. lerbti_core is the analog core, drawn as one layout of 2
 | VDD | supply | 1.7 to 1.9 V | core and controller |
 | VSS | ground | 0 V | |
 | VSTR | supply | at most 1.9 V | DUT and replica source and well; joined to VDD in measure mode |
-| IBIAS | current in | 100 nA | sourced into the pin by the system's bias generator, cut in stress mode |
+| IBIAS | current in | 100 nA | sourced into the pin by the system's bias generator, cut in stress mode; the pin sits at 0.89 to 1.16 V in measure mode |
 | clk | in | VDD logic | 1 MHz reference |
 | rst_n | in | VDD logic | asynchronous reset, active low |
 | stress_en | in | VDD logic | return to stress after each read |
@@ -50,6 +50,35 @@ STRESS, RING_EN, TRIM[5:0] and RING_OUT join the controller to the core inside t
 | IBIAS | 100 nA |
 | Ring frequency | 1 to 15 MHz counted; above 16 MHz a 4096-cycle gate saturates |
 
+The rows are judged at three corners. The process corner sets the transistors, and the resistor and capacitor corners are the kit's.
+
+| Corner | Process | VDD and VSTR | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_cold | ss | 1.7 V | 0 C | high |
+| ff_hot | ff | 1.9 V | 100 C | low |
+
+## Core pins
+
+The core's LEF abstract (build/layout/lerbti_core.lef, written by `make layout`) is 181.8 by 132.25 um. Every pin is on metal3 at the bottom edge (y = 0) and runs up its bus line; the rest of the core is obstruction on each layer it uses.
+
+| Pin | x (um) | Direction | Use |
+|---|---|---|---|
+| VSS | 0.0 to 2.0 | inout | ground |
+| VDD | 2.8 to 4.8 | inout | power |
+| VSTR | 5.6 to 6.8 | inout | power |
+| IBIAS | 7.6 to 8.4 | input | analog |
+| STRESS | 9.2 to 10.0 | input | signal |
+| RING_EN | 10.8 to 11.6 | input | signal |
+| TRIM0 to TRIM5 | 12.4 to 13.2, then every 1.6 up to 20.4 to 21.2 | input | signal |
+| RING_OUT | 22.0 to 22.8 | output | signal |
+
+## Integration
+
+- IBIAS must be 100 nA sourced into the pin, with at least 0.6 V between VDD and the pin (the pin sits at 1.16 V at ss_cold, 1.07 V at tt and 0.89 V at ff_hot, DC operating point of the wired schematic). The reading follows IBIAS, because the replica copies it into the DUT, and the conversion is characterised with a constant 100 nA, so a drift of IBIAS between calibration and read, with temperature or with age, reads as false shift (see What is not verified).
+- VSTR is the stress rail, at most 1.9 V in stress. It must be joined to VDD before STRESS falls and stay joined until STRESS rises again, because the replica, DUT and cascodes sit on it during a read and every bench verifies a read with VSTR joined to VDD.
+- A read starts 2^settle_log2 clk cycles (256 us by default) after stress ends. NBTI recovery in that time is not modelled, because the benches apply the shift as a static delvto: a reading is the shift that remains at the read, below the shift under stress.
+
 ## Read and calibration timing
 
 A read leaves stress, waits 2^settle_log2 clk cycles (256 by default) with the ring enabled only for the last 8, and counts the ring for 2^gate_log2 clk cycles. The gate is carried into the ring domain by a two-flop synchroniser, so the count equals the ring edges in the gate within one. After the gate closes, the controller waits for the synchronised acknowledge from the ring domain, takes the count, asserts done, and only then stops the ring and returns to stress when stress_en is set. A ring that never acknowledges the gate gives a count of 0 within 16 cycles of the gate's end. A 16-cycle read takes 272 us and a 4096-cycle read 4.35 ms.
@@ -66,20 +95,20 @@ with ln IDUT(dVth, T) = ln I0(T) - s(T) dVth - c(T) dVth^2 and ln K(T, VDD) = ln
 
 | Parameter | tt, 27 C | ss_cold, 27 C | ff_hot, 27 C | tt at 0 / 100 C |
 |---|---|---|---|---|
-| I0 | 104.3 nA | 102.8 nA | 105.7 nA | 103.7 / 105.2 nA |
-| s | 1.887 %/mV | 1.880 %/mV | 1.893 %/mV | 1.904 / 1.860 %/mV |
-| c | 24.1e-6 /mV2 | 23.9e-6 /mV2 | 24.4e-6 /mV2 | 21.2e-6 / 17.2e-6 /mV2 |
+| I0 | 99.7 nA | 99.4 nA | 99.9 nA | 99.5 / 100.0 nA |
+| s | 2.460 %/mV | 2.456 %/mV | 2.463 %/mV | 2.486 / 2.210 %/mV |
+| c | 23.7e-6 /mV2 | 23.8e-6 /mV2 | 23.5e-6 /mV2 | 33.1e-6 / 9.4e-6 /mV2 |
 | alpha | 0.879 | 0.905 | 0.857 | 0.896 / 0.835 |
 | ln K (f in Hz, IRING in A) | 29.60 | 29.85 | 29.45 | 29.81 / 29.10 |
-| g(32) | 2.050 | 2.023 | 2.077 | 2.037 / 2.077 |
+| g(32) | 1.992 | 1.989 | 1.996 | 1.989 / 2.000 |
 | k_V | -5.1 %/V | -4.4 %/V | +3.8 %/V | |
-| Code at 40,000 counts, 27 C | 32 | 39 | 25 | |
+| Code at 40,000 counts, 27 C | 35 | 41 | 28 | |
 
 ss_cold is ss at 1.7 V and ff_hot ff at 1.9 V, with the resistor and capacitor corners of the rows.
 
 ## Conversion
 
-`python3 -m lerbti.readout COUNTS CAL` reads a count file and a calibration record and prints `time_s,temp_c,shift_mv` for each read. The conversion takes f = count / (gate_cycles x 1 us) and the reference f_ref(T) = f_cal R(T), where f_cal is cal_count over 4096 us and R(T) = exp(r1 dT + r2 dT^2) with dT = T - 27 C. It then solves ln(f_ref / f) / alpha = dVth / (n(T) UT) + q(T) dVth^2 for dVth. R(T), n(T), q(T) and alpha are smooth functions of the calibrated code, which the die knows and which tracks its process. Their coefficients in lerbti/readout_coefficients.toml are generated by `make coefficients` from characterisation at tt, sf and fs at 1.7, 1.8 and 1.9 V, so the ss and ff corners of the rows stay out of the fit. The conversion never takes the corner of the die.
+`python3 -m lerbti.readout COUNTS CAL` reads a count file and a calibration record and prints `time_s,temp_c,shift_mv` for each read. The conversion takes f = count / (gate_cycles x 1 us) and the reference f_ref(T) = f_cal R(T), where f_cal is cal_count over 4096 us and R(T) = exp(r1 dT + r2 dT^2) with dT = T - 27 C. It then solves ln(f_ref / f) / alpha = dVth / (n(T) UT) + q(T) dVth^2 for dVth. R(T), n(T), q(T) and alpha are smooth functions of the calibrated code, which the die knows and which tracks its process. Their coefficients in lerbti/readout_coefficients.toml are generated by `make coefficients` from characterisation at tt at 1.7 and 1.9 V and at sf and fs at 1.7, 1.8 and 1.9 V, where the calibrated codes are 25 to 46. The ss and ff corners of the rows, and tt at 1.8 V where readout_zero is judged at typical, stay out of the fit. The conversion never takes the corner of the die.
 
 | File | Format | Refused |
 |---|---|---|
@@ -90,30 +119,41 @@ A refusal is an error that names the file, the line and the field, and nothing i
 
 ## Results
 
-The figures below come from the whole `signoff run` of both configurations in .ci/run, in a clean clone, which ended SIGNOFF PASS for both. The netlist column gives what was simulated: the extracted layout of lerbti_core (Magic, capacitance only), the schematic of the five blocks with the estimated wire loads of benches/lerbti_core_wired.spice, or the model. No row is out of reach.
+The figures below come from `.ci/run` on commit 4f8d1b2 in a clean clone, whose whole `signoff run` of both configurations ended SIGNOFF PASS in 1,146 s of wall time. The netlist column gives what was simulated: the extracted layout of lerbti_core (Magic, capacitance only), the schematic of the five blocks with the estimated wire loads of benches/lerbti_core_wired.spice, or the model. The rows held on the extracted core run at the fielded code, the code nearest the target at 27 C with the corner's process and supply (35 at tt, 41 at ss_cold, 28 at ff_hot), and then at the corner's own temperature.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| function (count slope, 0 to 20 mV) | at least 1.2 %/mV | 1.72 | 1.63 | 1.48 | sensor | schematic |
-| count (count against RING_OUT edges in the gate) | at most 1 count | 0 | 0 | 0 | sensor | schematic |
-| sensitivity (least local slope, 0 to 66 mV) | at least 1.2 %/mV | 1.68 | 1.67 | 1.49 | sens | extracted |
-| sensitivity_hot, stretch (tt at 100 C) | at least 2 %/mV | 1.54 | | | sens | extracted |
-| supply (1.8 V to 1.7 or 1.9 V) | at most 4 mV | 0.60 | 1.06 | 1.36 | supply | extracted |
-| ripple (50 mVpp, 20 MHz) | at most 2 mV | 0.044 | 0.039 | 0.17 | ripple | schematic |
-| trim_range (spare codes, least of 0, 27 and 100 C) | at least 4 codes | 25.4 | 20.9 | 19.2 | trim | schematic |
-| trim_monotonic (least step, 20 samples) | at least 0 LSB | 0.53 | | | trim | schematic |
-| readout_zero (0, 27 and 100 C after a 27 C calibration) | at most 3 mV | 0.22 | 0.87 | 0.70 | readout | model, from schematic blocks |
-| power_measure | at most 8 uW | 5.73 | | | power | schematic |
-| power_stress | at most 30 nW | 0.35 | | | power | schematic |
-| model_agreement (0, 20 and 66 mV) | at most 4 % | 1.21 | 1.34 | 1.42 | model | model against the extracted core |
+| function (count slope, 0 to 20 mV) | at least 1.2 %/mV | 2.22 | 2.20 | 1.75 | sensor | schematic |
+| count (count against RING_OUT edges in the gate) | at most 1 count | 1 | 0 | 1 | sensor | schematic |
+| sensitivity (least local slope, 0 to 66 mV) | at least 1.2 %/mV | 2.20 | 2.20 | 1.77 | sens | extracted |
+| sensitivity_hot, stretch (tt at 100 C) | at least 2 %/mV | 1.85, missed | | | sens | extracted |
+| supply (1.8 V to 1.7 or 1.9 V) | at most 4 mV | 0.78 | 0.41 | 0.40 | supply | extracted |
+| ripple (50 mVpp, 20 MHz) | at most 2 mV | 0.056 | 0.049 | 0.077 | ripple | schematic |
+| trim_range (spare codes, least of 0, 27 and 100 C) | at least 4 codes | 26.5 | 19.2 | 21.0 | trim | schematic |
+| trim_monotonic (least step, 20 samples) | at least 0 LSB | 0.48 | | | trim | schematic |
+| readout_zero (0, 27 and 100 C after a 27 C calibration) | at most 3 mV | 0.39 | 0.55 | 0.39 | readout | model, from schematic blocks |
+| power_measure | at most 8 uW | 5.38 | | | power | schematic |
+| power_stress | at most 30 nW | 0.38 | | | power | schematic |
+| model_agreement (0, 20 and 66 mV) | at most 4 % | 1.02 | 2.22 | 0.95 | model | model against the extracted core |
 | ctrl_bench | 0 failures | 0 (222 checks) | | | ctrl | RTL around the model |
 | flow_violations | 0 | 0 | | | flow | routed controller |
 | flow_setup_slack (slow and fast, 5 % derate) | at least 0 ns | 7.52 | | | flow | routed controller |
 | flow_hold_slack (slow and fast, 5 % derate) | at least 0 ns | 0.160 | | | flow | routed controller |
-| core_function (drawn core alone, 0 to 20 mV) | at least 1.2 %/mV | 1.69 | 1.70 | 1.51 | core | extracted |
-| offset_zero, the project's own (20 samples) | at most 1.5 mV | 1.49 | | | offset | schematic |
+| core_function (drawn core alone, 0 to 20 mV) | at least 1.2 %/mV | 2.21 | 2.26 | 1.79 | core | extracted |
+| offset_zero, our own (20 samples at tt) | at most 1.5 mV | 0.34 | | | offset | schematic |
+| trim_range_mismatch, our own (20 samples) | at least 4 codes | | 10.8 | 17.7 | trim_mismatch | schematic |
 
-The sensitivity_hot row is a stretch row and gates nothing: the kit's pfet_01v8 near 100 nA sits in moderate inversion, which bounds the slope near 1.5 %/mV at 100 C. The code nearest the 9.77 MHz target on the extracted core is 32 at tt, 43 at ss_cold and 19 at ff_hot (sens bench), and the DUT sits at 8.7 UT of drain-source voltage at tt. The calibration search in the readout bench freezes codes 32, 39 and 25 at 27 C, each the code that the model's own parameters predict. The power bench at code 32 splits the 5.73 uW into 252 nA from VSTR (replica, cascode bias and DUT), 100 nA of IBIAS, 429 nA in the trim reference, 214 nA in the ring bias and 1.70 uA on the ring and trigger rail. The controller routes to 1,325 cells on 23,133 um2 of die with slacks of 7.52 / 0.478 ns (setup / hold) at the slow corner and 9.00 / 0.160 ns at the fast one. The setup figure is set by the 10 ns bound on the release of rst_n.
+The sensitivity_hot row is a stretch row and gates nothing. The DUT's gm/Id x UT at 100 C is 0.71 against 0.77 in weak inversion, and the ring's alpha 0.84, so the chain bounds the slope near 1.85 %/mV at 100 C; three attempts on it are recorded in doc/design_notes.md. The DUT sits at gm/Id x UT of 0.63 (tt), 0.58 (ss_cold) and 0.71 (ff_hot) and at 9.0, 8.4 and 9.0 UT of drain-source voltage (sens bench). The calibration search in the readout bench freezes codes 35, 41 and 28 at 27 C, each the code that the model's own parameters predict. The power bench at code 32 splits the 5.38 uW into 249 nA from VSTR (replica, cascode bias and DUT), 100 nA of IBIAS, 398 nA in the trim reference, 199 nA in the ring bias and 1.57 uA on the ring and trigger rail. The controller routes to 1,325 cells on 23,133 um2 of die with slacks of 7.52 / 0.478 ns (setup / hold) at the slow corner and 9.00 / 0.160 ns at the fast one. The setup figure is set by the 10 ns bound on the release of rst_n.
+
+## What is not verified
+
+- Noise and read repeatability are not given. ngspice's devices are silent in transient, and no estimate from .noise has been made yet.
+- IBIAS is a bench source in every run: an ideal 100 nA reference through a PMOS mirror. Its drift and noise are not simulated. A change of IBIAS between calibration and read reads as about 0.4 mV of shift for each 1 % (alpha times the change, over the sensitivity), an estimate that no run has checked at each corner yet.
+- VSTR is joined to VDD in every measure-mode bench, so VSTR moved apart from VDD is not simulated.
+- NBTI recovery during the settle is not modelled, because the shift is a static delvto.
+- The extraction is capacitance only, so wire resistance is not simulated. Antenna and density rules are not run on the core.
+- The crossings of the operating ranges are run on the schematic only, outside CI (doc/design_notes.md).
+- The controller's layout is not joined to the core's, and the oxide-leakage mode of the reference paper is not built.
 
 ## Curves
 

@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while bringing up the circuits and drawing the core, with their cause and fix, and the runs that are recorded outside CI. Each figure names the bench or deck that made it and the netlist it ran on: the schematic (the five blocks with the estimated wire loads of benches/lerbti_core_wired.spice) or the extracted layout of lerbti_core.
+Failures met while bringing up the circuits and drawing the core, with their cause and fix, and the runs that are recorded outside CI. Each figure names the bench or deck that made it and the netlist it ran on: the schematic (the five blocks with the estimated wire loads of benches/lerbti_core_wired.spice) or the extracted layout of lerbti_core. Figures of the second release (DUT and replica of 256/1 um, cascoded mirrors) come from `.ci/run` on commit 4f8d1b2 in a clean clone, which ended SIGNOFF PASS for both configurations in 1,146 s of wall time ("the CI run" below), unless a line names another run. Sections that give first-release figures say so.
 
 ## Ring load and pull-up length
 
@@ -65,13 +65,16 @@ Failures met while bringing up the circuits and drawing the core, with their cau
 
 ## Offset of the bias chain over temperature
 
-- The offset bench takes ln(IRING/IBIAS) at code 32 at 27, 0 and 100 C for each mismatch sample, and again for the same circuit with the kit's MC_MM_SWITCH at 0, and converts the difference in its drift from 27 C to millivolts at the local slope of each temperature (schematic, tt). The nominal drift is -0.98 mV at 100 C and +0.59 mV at 0 C. The model is to carry that part, so only the difference counts against the 1.5 mV budget of this term.
-- A first try switched the mismatch off inside the sample's own ngspice run (alterparam mismatch_factor = 0 and reset). The currents then still differed from the nominal run by up to 3.4 %, so the nominal now runs as a second ngspice process with the switch at 0 in its header.
-- Over the 20 samples the error at 100 C has a sigma of 0.49 mV and a worst case of 1.49 mV (sample 19), and the error at 0 C a sigma of 0.22 mV (offset bench, schematic, row offset_zero). The sigma at 100 C is about twice what the DUT-replica offset alone gives, so the IBIAS and trim mirrors, in weak and moderate inversion, add a share of their own. The row holds with little margin.
+- The offset bench takes ln(IRING/IBIAS) at code 32 at 27, 0 and 100 C for each mismatch sample, and again for the same circuit with the kit's MC_MM_SWITCH at 0, and converts the difference in its drift from 27 C to millivolts at the local slope of each temperature (schematic, tt). The nominal drift is the model's to carry, so only the difference counts against the 1.5 mV budget of this term.
+- A first try switched the mismatch off inside the sample's own ngspice run (alterparam mismatch_factor = 0 and reset). The currents then still differed from the nominal run by up to 3.4 %, so the nominal runs as a second ngspice process with the switch at 0 in its header.
+- In this kit mismatch enters each pfet_01v8 and nfet_01v8 only through its delvto. The sample run therefore prints the delvto of every device of the three matched groups, and the nominal run repeats its sweep once for each group with that group's devices set to the sample's values. A group's share is its drift less the nominal drift, and the three shares add up to the total within about 0.04 mV.
+- First release (32/1 um pair, uncascoded 2/4 um mirrors): sigma 0.49 mV at 100 C, worst 1.49 mV against 1.5, and a nominal drift of -0.98 mV at 100 C.
+- Second release, the CI run (20 samples): worst 0.34 mV, sigma 0.19 mV at 100 C and 0.08 mV at 0 C, nominal drift -0.18 mV at 100 C and +0.08 mV at 0 C. The cascodes took most of the nominal drift away, since the mirror outputs no longer sit at a drain voltage that moves with temperature.
+- Shares at 100 C (sigma over the 20 samples): DUT and replica 0.035 mV, IBIAS mirror 0.16 mV, trim NMOS mirror 0.13 mV. The pair is now the least of the three, so any further area belongs in the IBIAS mirror first, then the trim mirror.
 
-## Extracted core against its schematic
+## Extracted core against its schematic (first release)
 
-The same benches on the extracted core (the whole `signoff run`) and on the bare schematic of lerbti_core, which has neither the drawn wiring nor the estimated wire loads (`signoff sim --schematic`). The wiring slows the ring, so the code at the target rises, and the slopes and supply errors move by less than 0.1 %/mV and 0.5 mV.
+These figures are of the first release and were not repeated in full for the second. The same benches on the extracted core (the whole `signoff run`) and on the bare schematic of lerbti_core, which has neither the drawn wiring nor the estimated wire loads (`signoff sim --schematic`). The wiring slows the ring, so the code at the target rises, and the slopes and supply errors move by less than 0.1 %/mV and 0.5 mV.
 
 | Figure | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -99,11 +102,11 @@ The same benches on the extracted core (the whole `signoff run`) and on the bare
 
 ## Model against the drawn core
 
-The model bench fits the parameters from block simulations at the corner and compares the model in Icarus with the extracted core at 0.5 ns, at the code nearest the target. Each block's share is its part of ln(f_model / f_core), taken from the core's own IDUT and IRING (the currents of the trim input diode and the ring bias diode at the operating point before the ring starts).
+The model bench fits the parameters from block simulations at the corner and compares the model in Icarus with the extracted core at 0.5 ns, at the fielded code (the code nearest the target at 27 C). Each block's share is its part of ln(f_model / f_core), taken from the core's own IDUT and IRING (the currents of the trim input diode and the ring bias diode at the operating point before the ring starts).
 
-- The worst error in CI was 1.42 % (ff_hot, 66 mV), against 4 %. The ring's share is 0.1 to 1.4 % (the schematic ring with estimated wire loads runs a little faster than the drawn one), and the trim's share grows to -2.1 % at 66 mV, because the mirror's gain falls slightly as IDUT drops to a quarter.
-- One exponential with the sense block's I0 would miss by more. The fitted curvature of ln IDUT is 24e-6 /mV2 at 27 C, which is 0.1 of the slope at 66 mV, as the DUT leaves moderate inversion.
-- The ring's power law is fitted over 0.2 to 1.4 of the current at the target, which covers 0 to 66 mV at the calibrated code. Its worst residual there is 0.55 % (ss_cold).
+- The worst error in the CI run is 2.22 % (ss_cold, 66 mV), against 4 %, and 1.02 % at tt and 0.95 % at ff_hot. The ring's share is 0.2 to 2.4 %, because the schematic ring with estimated wire loads runs a little faster than the drawn one, and the sense and trim shares stay within 0.8 %.
+- One exponential with the sense block's I0 would miss by more. The fitted curvature of ln IDUT is 24e-6 /mV2 at 27 C, about 0.13 of the slope at 66 mV, as the DUT goes deeper into weak inversion with the shift.
+- The ring's power law is fitted over 0.2 to 1.4 of the current at the target, which covers 0 to 66 mV at the calibrated code. Its worst residual there is 0.54 % (ss_cold).
 
 ## Controller flow
 
@@ -116,50 +119,105 @@ Traps met with the stock flow on sky130hd, each fixed in flow/:
 - This flow has no metric for unrouted nets, so flow/timing.tcl counts the signal nets of two or more pins that have no wire.
 - conb_1 is padded one site on each side before every legalisation. The present netlist holds no conb_1, so this guard has not been exercised.
 
+## DUT, replica and mirrors for the second release
+
+The first release left little margin in the offset row of our own (1.49 mV against 1.5) and missed the stretch row (1.54 %/mV at 100 C), both because the 32/1 um DUT and replica sat near moderate inversion at 100 nA. Its NMOS mirrors also ran with drains 0.3 to 0.45 V away from their diodes, so the copies followed VDD and VSTR, and the three parks that are off in measure mode were 0.15 um long. We changed the following, each with its reason beside the device in the netlist.
+
+- DUT and replica at 256/1 um, eight times the first release's W/L and area, drawn as 16 fingers of 16 um each in one common-centroid row (A B B A, a dummy at each end, one well on VSTR). gm/Id x UT at 100 nA is 0.635 at 27 C and 0.708 at 100 C by a single-device kit sweep (0.509 and 0.611 for 32/1, 0.594 and 0.681 for 128/1). The cascodes and the cascode-bias diode keep their sizes, since the DUT's |Vds| is set by their ratio alone.
+- The IBIAS mirror and the trim's NMOS mirror are cascoded. A diode stacked on each input diode (XMNBC, XMNDC, 4/1 um in weak inversion) biases a cascode on each output (XMNRC, XMNCC, XMNMC0 to XMNMC3) at the same current density, so each mirror drain sits within 4 mV of its diode's drain at every corner (DC operating point of the wired schematic). The mirror devices grew from 2/4 to 8/4 um, four times the area and a gate voltage 40 to 50 mV lower, which leaves the cascodes in saturation at ss_cold with 0.10 V (VC) and 0.18 V (VBP) to spare.
+- The comment on the mirrors' output resistance was wrong: the kit's nfet_01v8 at L = 4 um moves about 9 %/V with its drain, not below 1 %/V. The cascodes are the fix.
+- Every park that is off in measure mode (XPKN, XPKC and XPKG of the sense block, XPKN and XPKP of the trim block) is 0.25 um long.
+- The sense block's measure inverter drove only the IBIAS switch, which is now a pfet gated by STRESS, so the inverter was removed.
+
+## IBIAS input collapsed at ss_cold
+
+- With the cascode diode stacked under the old nfet input switch, IBIAS rose to the bench generator's compliance at ss_cold and IDUT fell from 99 to 16 nA (DC operating point, wired schematic, ss, 1.7 V, 0 C). The nfet switch, with its source on the stack at about 1.15 V and its gate at VDD, had too little gate drive at ss and 0 C.
+- Fix: the switch is a pfet (1/0.25 um, gate STRESS, body VSTR), on at a source-gate voltage of the whole IBIAS pin voltage. IBIAS then sits at 0.89 V (ff_hot), 1.07 V (tt) and 1.16 V (ss_cold), which the datasheet states as the compliance the system's source must give.
+
+## Layout of the new devices
+
+- LVS first failed on the trim's park pfet XPKP, drawn apart from the other parks and left at 0.15 um. It is 0.25 um long now.
+- Magic reported a metal1 notch (m1.2) at the trim's XPKN after it grew to 0.25 um, because its straps covered only part of the wider contact strips, and via1 enclosure errors (via.4a and via.5a, 81 places) on the 0.23 um contact strips of the new trim mirror fingers. The straps now cover the whole strips, and each such via1 sits on a metal1 pad of its own.
+- With longer DUT fingers the feed of VG's MIM and the VSTR bus moved 10.1 um apart, too far for the MIM's bottom plate to reach both; the plate now drops to VSTR through its own metal2 stub off the left spine.
+- With 16 um fingers, the VSTR tap above the pair was placed at a fixed height and landed on the buses (licon, poly and n-well spacing errors in both decks). Its height now follows the fingers' top.
+
+## Rows at the fielded code
+
+A fielded die keeps the code that its 27 C calibration found. The sens, supply, ripple and core benches and the model's whole-core runs therefore probe the ring at 27 C with the corner's process and supply, take the code nearest the target there, and then run at the corner's own temperature. Each prints fielded_code and fielded_code_temp_c. In the CI run the code is 35 at tt, 41 at ss_cold and 28 at ff_hot on the extracted core (34, 41 and 28 on the wired schematic of the ripple bench), where the code nearest the target at the corner's own temperature would be 34, 44 and 21 (trim bench, wired schematic). The stretch row runs at tt's 27 C code, 35.
+
+## Supply error with cascoded mirrors
+
+- The CI run gives 0.78 mV at tt (1.7 V), 0.41 mV at ss_cold and 0.40 mV at ff_hot on the extracted core at the fielded code, against 0.60, 1.06 and 1.36 mV in the first release. Every corner is inside the 1 mV that we aimed for.
+- With the mirrors cascoded, IRING moves only 0.3 % for 0.1 V of VDD and VSTR at ss_cold (DC operating point, wired schematic), so what remains is the ring's own supply coefficient. The ring and trigger alone, with their estimated wire loads and 150 nA into the ring's diode at ss and 0 C, run 1.6 % slower at 1.9 V than at 1.8 V. In the first release the uncascoded mirror copies rose with VDD by about 9 %/V of their drain move, which offset part of it.
+
+## Trim range under mismatch
+
+The row trim_range_mismatch runs 20 fixed-seed samples at ss_cold and ff_hot. Each sample is one ngspice process: the DC ring current at nine codes, a short ring run at code 32 (2 periods skipped, 6 measured), and a second short run at a code that the first predicts just beyond the target, so that the two bracket it. The code at the target comes from a log-log interpolation of frequency against ring current between the two runs and a lookup of that current in the code table. On the same seeds it agreed with `make mismatch` within 0.3 codes. In the CI run the code at the target is 44.7 with a sigma of 4.1 codes at ss_cold (0 C) and 21.0 with a sigma of 1.8 at ff_hot (100 C); the least spare is 10.8 codes (ss_cold, sample 15) against the four the row asks.
+
+## Park leakage
+
+`make parks` (bench parks, ff_hot, schematic operating point in measure mode at code 32) gives 0.013 nA in the sense block's XPKN, 0.062 nA in XPKC, 0.051 nA in XPKG, 0.013 nA in the trim block's XPKN and 0.057 nA in XPKP. The 0.15 um parks of the first release leaked 1.9 to 2.6 nA each there.
+
+## Settling after stress with the larger pair
+
+The 256/1 um pair puts about four times the first release's gate capacitance on VG and DUT_GATE. `make wake` (ss_cold, 66 mV, wired schematic, code 32): after stress, the default settle of 256 cycles gives an IRING of 33.213 nA against 33.216 nA after 2048 cycles (0.010 %), and the 16-cycle counts agree (24 and 24).
+
+## Stretch row: three attempts
+
+The local slope is alpha (gm/Id) of the DUT, so 2 %/mV at 100 C needs alpha x (gm/Id x UT) of at least 0.64. With the DUT and replica at 128/1 um (gm/Id x UT of 0.681 at 100 C) and alpha of 0.835 at 100 C, the row read 1.78 %/mV on the extracted core (sens bench, tt at 100 C, tt's 27 C code 35), and 1.78 %/mV on the bare schematic of lerbti_core. Each attempt below was first run on the bare schematic (`signoff sim --schematic`, sens at tt and tt at 100 C, the code nearest the target at 100 C) and budgeted against the power, supply and trim rows before any layout was changed.
+
+| Attempt | Idea | Stretch figure (schematic) | Cost | Kept |
+|---|---|---|---|---|
+| 1 | DUT and replica at 256/1 um, a lower current density (gm/Id x UT 0.708 at 100 C) | 1.85 %/mV | pair gate area 512 um2 (256 um2 at 128/1) and a sense row 8 um taller; measure power 5.38 uW unchanged (power deck, tt); least spare codes 19.2 unchanged (trim bench, wired schematic); supply error 0.80, 1.16 and 0.56 mV against 0.85, 1.25 and 0.59 (tt, ss_cold, ff_hot) | yes |
+| 2 | Ring pull-ups 0.3 um long in place of 0.15, which deepens the trip point and raises alpha | 1.85 %/mV (on the 128/1 pair) | the code at the target rises by about 64 %: least spare codes 8.0 at ss_cold and 0 C (trim bench, wired schematic, code 55) against 19.2, which leaves fewer than four codes for a sample one sigma above the mean (the sigma at ss_cold is 4.1 codes in the CI run of trim_range_mismatch), so that row would fail; measure power 4.62 uW at code 32 and about 6.3 uW at its target code; supply error 1.40, 0.36 and 0.39 mV | no |
+| 3 | Both: 256/1 pair and 0.3 um pull-ups | 1.92 %/mV | the trim cost of attempt 2 | no |
+
+Attempt 1 keeps every row and stays. On the extracted core it gives 1.85 %/mV at tt and 100 C. Attempts 2 and 3 would also need a larger trim mirror ratio, which raises the ring and trigger current at every code. Even the best of the three stays below 2 %/mV, as the plan's analysis expected: with gm/Id x UT at 0.71, alpha would have to reach 0.90 at 100 C against 0.84, and the longer period that a larger alpha brings runs into the trim and power rows. The stretch row therefore stays missed on this chain; a translinear stage that squares the DUT's current ratio is the next architecture to consider.
+
 ## Bench times and CPU budget
 
 Every free ring run ends at the 17th rising edge of RING_OUT (4 to start, 12 whole periods to measure), counted by an XSPICE divider in the bench that stops the transient, so no run is sized for a frequency it may not reach. The times below are the wall times of each run in the whole `signoff run` of both configurations, with eight runs sharing the eight cores as in CI. Each run is one single-threaded ngspice process, so its wall time is also its CPU time.
 
 | Bench | Runs in CI | CPU seconds in CI | Longest run | Netlist | What one run holds |
 |---|---|---|---|---|---|
-| sensor | 3 | 927 | 367 s (ff_hot) | schematic | two reads of 8 + 16 us through d_cosim |
-| sens | 4 | 1,113 | 313 s (ss_cold) | extracted | three probe runs, then twelve shifts |
-| supply | 3 | 331 | 128 s (ss_cold) | extracted | three probe runs, then four runs |
-| core | 3 | 213 | 80 s (ss_cold) | extracted | three probe runs, then two shifts |
-| ripple | 3 | 716 | 249 s (ss_cold) | schematic | three probe runs, 212 cycles with and without ripple, one slope run |
-| trim | 29 | 875 | 54 s | schematic | 64 operating points and three probe runs; a mismatch sample skips the ring runs |
-| offset | 20 | 107 | 6 s | schematic | twelve operating points, sample and nominal |
-| power | 1 | 53 | 53 s | schematic | 5.3 us in measure mode, then 34 us in stress |
-| model | 3 | 599 | 209 s (ss_cold) | schematic blocks and extracted core | 219 operating points of sense and trim, 26 ring runs, three probe runs and three shifts of the core, the model in Icarus |
-| readout | 3 | 323 | 111 s (tt) | schematic blocks | the same block runs, then the search and three reads in Icarus (1 s) |
+| sensor | 3 | 752 | 297 s (ff_hot) | schematic | two reads of 8 + 16 us through d_cosim |
+| sens | 4 | 1,140 | 346 s (ss_cold) | extracted | three probe runs at 27 C, then twelve shifts |
+| supply | 3 | 289 | 111 s (ss_cold) | extracted | three probe runs at 27 C, then four runs |
+| core | 3 | 222 | 84 s (ss_cold) | extracted | three probe runs at 27 C, then two shifts |
+| ripple | 3 | 684 | 232 s (ff_hot) | schematic | three probe runs at 27 C, 212 cycles with and without ripple, one slope run |
+| trim | 29 | 653 | 47 s | schematic | 64 operating points and three probe runs; a mismatch sample skips the ring runs |
+| trim_mismatch | 40 | 522 | 16 s | schematic | nine operating points and two short ring runs |
+| offset | 20 | 138 | 8 s | schematic | twelve operating points for the sample; the same for the nominal and for each of three matched groups |
+| power | 1 | 51 | 51 s | schematic | 5.3 us in measure mode, then 34 us in stress |
+| model | 3 | 609 | 233 s (ss_cold) | schematic blocks and extracted core | 219 operating points of sense and trim, 26 ring runs, three probe runs and three shifts of the core, the model in Icarus |
+| readout | 3 | 263 | 101 s (ss_cold) | schematic blocks | the same block runs, then the search and three reads in Icarus (1 s) |
 | ctrl | 1 | 5 | 5 s | RTL | 222 checks around three model instances |
-| flow | 1 | 147 | 147 s | RTL to routed layout | the stock flow on two cores, then timing at each corner |
-| faults | 3 | about 1,300 | 422 s of wall time | as their rows | model at three corners with the ring fault, power with the park fault, ctrl with the search fault |
+| flow | 1 | 152 | 152 s | RTL to routed layout | the stock flow on two cores, then timing at each corner |
+| faults | 3 | about 660 | 375 s of wall time | as their rows | model at three corners with the ring fault, power with the park fault, ctrl with the search fault |
 
-The budget is about 7,000 CPU seconds, which is 15 minutes on eight cores. `.ci/run` in a fresh clone took 1,219 s and, in a later run of the same sources, 1,618 s of wall time in all, since the longest runs and the faults finish last. DRC, LVS and the extraction of the core take under 20 s. The times are the spans of each run's folder, so a run's own library load of about 12 s is included.
+The budget is about 6,100 CPU seconds, which is 13 minutes on eight cores. The CI run took 1,146 s of wall time in all, of which 665 s were the rows of signoff/lerbti.toml, 375 s its planted faults and about 100 s the core's configuration; the longest runs and the faults finish last. DRC, LVS and the extraction of the core take under 20 s. The times are the spans of each run's folder, so a run's own library load of about 12 s is included.
 
 ## Recorded runs
 
-Runs outside CI, on the final circuits, with the make target that repeats each.
+Runs outside CI on the circuits of the second release, with the make target that repeats each. Wake and park leakage are in their own sections above.
 
-- Wake (`signoff sim signoff/lerbti.toml wake`, schematic, 66 mV, code 32): after stress, the default settle of 256 cycles gives an IRING of 54.437 nA at ss_cold, against 54.440 nA after 2048 cycles (0.007 %); 0.056 % at tt and 0.043 % at ff_hot. The counts in the 16-cycle gate agree at every corner (48, 38 and 83).
-- Trigger (`make trigger` and tt, schematic): at the least ring current (code 16 with 66 mV) and the most (code 63 with no shift), RING_OUT toggles once per ring cycle at tt, ss_cold and ff_hot, and at the five crossings below (31 to 36 cycles in each case). The extracted core is covered by the sens bench, whose twelve shifts at the corner's own code all toggle.
-- Mismatch (`make mismatch`, schematic, 20 fixed seeds at tt): the ring frequency at code 28 has a sigma of 0.835 MHz (9.7 %), and the code at the target 32.0 on average with a sigma of 3.42 codes (26.4 to 39.5). The spare codes at the worst corner (19.2 at ff_hot and 100 C, trim bench) less three sigma leave 8.9 codes. The spread comes mostly from the minimum-size pull-ups of the ring, whose trip voltage is a PMOS Vsg.
-- Ripple by rail (`make ripple_rails`, schematic): on VDD alone 0.018, 0.023 and 0.162 mV, on VSTR alone 0.024, 0.028 and 0.041 mV, against 0.012, 0.029 and 0.162 mV on both (tt, ss_cold, ff_hot).
-- Coefficients (`make coefficients`, schematic blocks, characterisation/lerbti.toml): the character bench at tt, sf and fs and 1.7, 1.8 and 1.9 V finds calibrated codes of 32 (tt), 42 (sf) and 23 to 24 (fs). The temperature ratio's linear term falls from 2.92e-3 /K at code 23 to 2.14e-3 /K at code 42, so one typical value would misread the process corners as R13 found. Each coefficient is a line in the code; the worst residual of the ratio's first term is 1.6e-4 /K.
-- Model parameters for the controller bench (`make model_params`, extracted core and schematic blocks): freq_error_pct 1.21 (tt), 1.34 (ss_cold) and 1.42 % (ff_hot), and codes at 40,000 counts and 27 C of 32, 39 and 25.
-- IBIAS step (`signoff sim signoff/lerbti.toml ibias_step`, schematic): a step of 10 nA on the 100 nA of IBIAS moves VG by about -5 mV, which settles within 2 % in 0.71 to 0.90 us with no overshoot and no ringing at tt and at each crossing below. The replica's loop through its cascode is well damped.
+- Trigger (`make trigger`, schematic): at the least ring current (code 16 with 66 mV) and the most (code 63 with no shift), RING_OUT toggles once per ring cycle at ss_cold (20 and 34 cycles) and ff_hot (33 and 36), and at the five crossings below. The extracted core is covered by the sens bench, whose twelve shifts at the fielded code all toggle at every corner.
+- Mismatch (`make mismatch`, schematic, 20 fixed seeds at tt): the ring frequency at code 28 has a sigma of 0.685 MHz (8.5 % of 8.06 MHz), and the code at the target is 35.0 on average with a sigma of 3.09 codes (29.1 to 39.7). The spread comes mostly from the minimum-size pull-ups of the ring, whose trip voltage is a PMOS Vsg. Row trim_range_mismatch judges the same spread at ss_cold and ff_hot.
+- Ripple by rail (`make ripple_rails`, schematic): on VDD alone 0.038 and 0.078 mV, on VSTR alone 0.086 and 0.025 mV, against 0.056 and 0.077 mV on both (tt and ff_hot, at the fielded codes 34 and 28).
+- IBIAS step (`signoff sim signoff/lerbti.toml ibias_step`, schematic): a step of 10 nA on the 100 nA of IBIAS moves VG by about -4 mV, which settles within 2 % in 2.5 us (tt), 3.7 us (ss_cold) and 2.7 us (ff_hot) with no overshoot and no ringing, and in 2.4 to 3.6 us at the crossings below. The first release settled in 0.7 to 0.9 us; the larger pair's gate capacitance on VG slows the replica's loop, which stays well damped and settles far inside the 256 us default settle.
+- Coefficients (`make coefficients`, schematic blocks, characterisation/lerbti.toml): the character bench at tt (1.7 and 1.9 V) and at sf and fs (1.7, 1.8 and 1.9 V) finds calibrated codes of 34 and 35 (tt), 45 and 46 (sf) and 25 and 26 (fs). The temperature ratio's linear term falls from 2.86e-3 /K at code 26 to 1.90e-3 /K at code 45, so one typical value would misread the process corners as R13 found. Each coefficient is a line in the code; the worst residual of the ratio's first term is 3.0e-4 /K.
+- Model parameters for the controller bench (`make model_params`, extracted core and schematic blocks): freq_error_pct 1.02 (tt), 2.22 (ss_cold) and 0.95 % (ff_hot), and codes at 40,000 counts and 27 C of 35, 41 and 28, the same figures as the CI run.
 
 ## Crossings
 
-`make crossings` ran each block's shortest bench once at the crossings of the specification's ranges, from crossings/lerbti.toml (schematic). The trim bench takes its own temperatures of 0, 27 and 100 C at each crossing's process and supply.
+`make crossings` ran each block's shortest bench once at the crossings of the specification's ranges, from crossings/lerbti.toml (schematic, second release). The trim bench takes its own temperatures of 0, 27 and 100 C at each crossing's process and supply.
 
 | Crossing | trim: least spare codes | trigger: toggles per cycle, least and most IRING | sensor: count slope, count error | IBIAS step: overshoot, settling |
 |---|---|---|---|---|
-| ss, 1.7 V, 100 C | 26.6 | 1, 1 | 1.58 %/mV, 0 | 0 %, 0.87 us |
-| ff, 1.9 V, 0 C | 21.8 | 1, 1 | 1.77 %/mV, 0 | 0 %, 0.80 us |
-| ff, 1.7 V, 100 C | 22.8 | 1, 1 | 1.59 %/mV, 0 | 0 %, 0.86 us |
-| ss, 1.7 V, 0 C, res and cap low | 24.0 | 1, 1 | 1.69 %/mV, 0 | 0 %, 0.81 us |
-| ff, 1.9 V, 100 C, res and cap high | 25.1 | 1, 1 | 1.48 %/mV, 0 | 0 %, 0.90 us |
+| ss, 1.7 V, 100 C | 25.1 | 1, 1 | 1.98 %/mV, 0 | 0 %, 2.9 us |
+| ff, 1.9 V, 0 C | 23.9 | 1, 1 | 2.32 %/mV, 0 | 0 %, 2.4 us |
+| ff, 1.7 V, 100 C | 24.2 | 1, 1 | 1.81 %/mV, 0 | 0 %, 2.8 us |
+| ss, 1.7 V, 0 C, res and cap low | 25.9 | 1, 1 | 2.30 %/mV, 0 | 0 %, 3.6 us |
+| ff, 1.9 V, 100 C, res and cap high | 24.2 | 1, 1 | 1.78 %/mV, 0 | 0 %, 2.9 us |
 
-Every block works at every crossing, and the least step of the trim stays at 0.97 LSB. Stress power with the 0.25 um pfets of the section above (power deck at code 32, `signoff sim crossings/lerbti.toml power`) is 0.35 nW at tt and 14.3 nW at ff, 1.9 V, 100 C with res and cap high, the highest of the hot crossings (it was 622 nW before). Measure power at that crossing is 9.32 uW at code 32, where the ring runs at 11.9 MHz, and 8.17 uW at code 25, where a die of that process calibrates (the same deck with the code changed, 9.69 MHz). The power rows are the specification's at typical, where they hold, so the crossing figure is recorded here and is not a row.
+Every block works at every crossing, and the least step of the trim over its 20 samples is 0.43 LSB. Stress power (power deck at code 32, `signoff sim crossings/lerbti.toml power`) is 1.5 nW at ss, 1.7 V, 100 C, 11.8 nW at ff, 1.7 V, 100 C and 14.3 nW at ff, 1.9 V, 100 C with res and cap high (622 nW in the first cut of the first release, before its off pfets went to 0.25 um). Measure power is 5.21, 6.98 and 8.79 uW there at code 32, where the ring runs at 10.5, 12.2 and 11.0 MHz; a die of the fast process calibrates near code 28 and runs at the target. The power rows are the specification's at typical, where they hold, so the crossing figures are recorded here and are not rows; the make target reports the last crossing as failed because its measure power at code 32 exceeds the typical row's 8 uW.
