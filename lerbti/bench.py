@@ -31,7 +31,7 @@ EDGE_STOP = "stop when v(edge_count) > 0.5"
 SHORT_SKIP = 2
 SHORT_CYCLES = 6
 SHORT_EDGES = SHORT_SKIP + SHORT_CYCLES + 1
-CURRENT_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+CURRENT_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)  # holds TYPICAL_CODE, where the first run goes
 BRACKET_MARGIN = 3  # codes beyond the estimate, so that the two runs bracket the target
 
 PARK_BLOCKS = ("lerbti_sense", "lerbti_trim")
@@ -447,12 +447,11 @@ def trim_mismatch(corner):
                                         f"echo iring_{code} = $&iring"]
 
     # FIRST RUN
-    lines += set_code(TYPICAL_CODE, vdd) + ["op", f"let iring = {RING_DIODE}", 'set iring_first = "$&iring"',
-                                            "echo iring_first = $&iring"]
+    lines += set_code(TYPICAL_CODE, vdd)
     lines += ring_run("first", TARGET_HZ, SHORT_EDGES)
     lines += [f"meas tran edge_start when v(ring_out)={vdd / 2} rise={SHORT_SKIP + 1}",
               f"meas tran edge_end when v(ring_out)={vdd / 2} rise={SHORT_EDGES}",
-              f"let goal = $iring_first * {TARGET_HZ:.6e} * (edge_end - edge_start) / {SHORT_CYCLES}"]
+              f"let goal = $iring_{TYPICAL_CODE} * {TARGET_HZ:.6e} * (edge_end - edge_start) / {SHORT_CYCLES}"]
 
     # SECOND RUN
     lines += bracket_lines(vdd)
@@ -463,7 +462,7 @@ def trim_mismatch(corner):
     found = ngspice.values(log)
     second = int(found["second_code"])
     table = {code: found[f"iring_{code}"] for code in CURRENT_CODES}
-    table |= {TYPICAL_CODE: found["iring_first"], second: found["iring_second"]}
+    table[second] = found["iring_second"]
     freqs = [ring_frequency(corner, tag, SHORT_CYCLES, SHORT_SKIP) for tag in ("first", "second")]
     current = measure.current_at_target([table[TYPICAL_CODE], table[second]], freqs, TARGET_HZ)
     codes = sorted(table)
