@@ -241,3 +241,9 @@ failing case, its severity, the fix taken, and the run or test that covers it. F
      - Stretch row sensitivity_hot (printed, 1.85 %/mV on the extracted core) with three attempts in
        doc/design_notes.md; row offset_zero with share_dut_replica, share_ibias_mirror and
        share_trim_mirror
+   * - D1
+     - The datasheet asked 0.6 V of IBIAS headroom (0.54 V at ss_cold), offset_zero read as a whole
+       die's zero error, and signoff/pending omitted unbuilt parts.
+     - Medium
+     - Narrowed; oxide mode and lifetime fit pending as not built.
+     - Read at each release

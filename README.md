@@ -36,7 +36,7 @@ The table holds every row of signoff/lerbti.toml and signoff/lerbti_core.toml wi
 | flow_setup_slack | at least 0 ns | 7.52 | | | routed controller | flow |
 | flow_hold_slack | at least 0 ns | 0.160 | | | routed controller | flow |
 | core_function (lerbti_core.toml) | at least 1.2 %/mV | 2.21 | 2.26 | 1.79 | extracted | core |
-| offset_zero, our own (20 samples) | at most 1.5 mV | 0.34 | | | schematic | offset |
+| offset_zero, our own (bias chain from IBIAS to IRING at code 32 with the ring stopped, 20 samples at tt) | at most 1.5 mV | 0.34 | | | schematic | offset |
 | trim_range_mismatch, our own (20 samples) | at least 4 codes | | 10.8 | 17.7 | schematic | trim_mismatch |
 
 The stretch row sensitivity_hot is missed and gates nothing; its three recorded attempts are in doc/design_notes.md. The datasheet (doc/datasheet.md) gives the pins and pin map, the timing, the model and its parameters, the conversion, what is not verified and the main curves. The drawn core is 181.8 by 132.25 um (24,043 um2):
